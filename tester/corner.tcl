@@ -1,0 +1,61 @@
+# Writes the model header of one corner for the standalone make targets.
+
+namespace eval corner {
+    variable table {
+        tt      {process tt vdd 1.8 temp 27  res nom  cap nom}
+        ss_cold {process ss vdd 1.7 temp -40 res high cap high}
+        ff_hot  {process ff vdd 1.9 temp 85  res low  cap low}
+    }
+}
+
+proc corner::names {} {
+    variable table
+    dict keys $table
+}
+
+proc corner::get {name} {
+    variable table
+    if {![dict exists $table $name]} {
+        error "unknown corner '$name', expected one of: [join [names] {, }]"
+    }
+    dict get $table $name
+}
+
+# The combined library's sections as plain includes, because a .lib call
+# costs about 12 s of parsing per run.
+proc corner::header {name {seed 0}} {
+    set c [get $name]
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set process [dict get $c process]
+    set res [dict get $c res]
+    set cap [dict get $c cap]
+    set mismatch [expr {$seed > 0 ? 1 : 0}]
+    set rescap [expr {$res eq "nom" ? "res_typical__cap_typical" : "res_${res}__cap_${cap}"}]
+
+    lappend lines "* models at $name, seed $seed"
+    lappend lines ".param MC_MM_SWITCH=$mismatch" ".param MC_PR_SWITCH=0"
+    lappend lines ".param corner_factor=1" ".param process_mc_factor=1" ".param mismatch_factor=1"
+    foreach f [list parameters_fet_$process parameters_res_$res parameters_cap_$cap \
+                   models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        lappend lines ".include $kit/continuous/$f.spice"
+    }
+    lappend lines ".include $kit/corners/$process.spice"
+    lappend lines ".include $kit/corners/$process/specialized_cells.spice"
+    lappend lines ".include $kit/rescap/$rescap.spice"
+    lappend lines ".include $kit/rescap/${rescap}__lin.spice"
+    if {$seed > 0} {
+        lappend lines ".option seed=$seed"
+    }
+    lappend lines ".temp [dict get $c temp]" ".param vdd=[dict get $c vdd]"
+    join $lines \n
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "corner.tcl"} {
+    lassign $argv name seed
+    if {$name eq ""} {
+        puts stderr "usage: tclsh tester/corner.tcl CORNER ?SEED?"
+        exit 2
+    }
+    if {$seed eq ""} { set seed 0 }
+    puts [corner::header $name $seed]
+}

@@ -1,0 +1,48 @@
+# Runs one bench deck at one corner outside signoff, with the same model
+# sections and cell netlists, in its own folder under build/bench.
+
+source [file join [file dirname [info script]] corner.tcl]
+
+proc rundeck {deck corner seed} {
+    set name [file rootname [file tail $deck]]
+    set dir [file join build bench ${name}_${corner}_$seed]
+    file mkdir $dir
+
+    set in [open $deck]
+    set lines [split [read $in] \n]
+    close $in
+
+    set out [open [file join $dir run.sp] w]
+    puts $out [lindex $lines 0]
+    puts $out [corner::header $corner $seed]
+    foreach netlist [lsort [glob -nocomplain build/xschem/*.spice spice/*.spice]] {
+        puts $out ".include [file normalize $netlist]"
+    }
+    puts $out [join [lrange $lines 1 end] \n]
+    close $out
+
+    set init [open [file join $dir .spiceinit] w]
+    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $init
+
+    cd $dir
+    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    set log [open run.log]
+    set text [read $log]
+    close $log
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line]} { puts $line }
+    }
+    if {$status || [regexp -line {^Error|no such vector|failed} $text]} {
+        puts stderr "ngspice failed on $deck at $corner, see $dir/run.log"
+        exit 1
+    }
+}
+
+if {[llength $argv] < 2} {
+    puts stderr "usage: tclsh tester/rundeck.tcl DECK CORNER ?SEED?"
+    exit 2
+}
+lassign $argv deck corner seed
+if {$seed eq ""} { set seed 0 }
+rundeck $deck $corner $seed
