@@ -4,9 +4,11 @@ CORNER   ?= tt
 SEED     ?= 0
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist bench clean
+.PHONY: netlist cells bench clean
 
 netlist: $(NETLISTS)
+
+cells: build/spice/cells.spice
 
 # LEAF NETLISTS
 # A leaf netlisted as its own top has its .subckt and .ends commented out.
@@ -16,9 +18,14 @@ build/xschem/%.spice: cells/%.sch
 	@test -s $@
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 
+# ALL CELLS BELOW THE SLICE IN ONE FILE
+build/spice/cells.spice: $(NETLISTS) spice/whaslice_core.spice
+	@mkdir -p build/spice
+	cat $^ > $@
+
 # ONE DECK AT ONE CORNER
 # make bench DECK=benches/ota_dc.sp CORNER=tt SEED=0
-bench: $(NETLISTS)
+bench: $(patsubst cells/%.sch,build/xschem/%.spice,$(wildcard cells/*.sch))
 	@test -n "$(DECK)" || { echo "make bench needs DECK=benches/NAME.sp" >&2; exit 2; }
 	tclsh tester/rundeck.tcl $(DECK) $(CORNER) $(SEED)
 
