@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 netlist: $(NETLISTS)
 
-cells: build/spice/cells.spice
+cells: build/spice/cells.spice build/spice/whaslice_core.spice
 
 # LEAF NETLISTS
 # A leaf netlisted as its own top has its .subckt and .ends commented out.
@@ -18,8 +18,12 @@ build/xschem/%.spice: cells/%.sch
 	@test -s $@
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 
-# ALL CELLS BELOW THE SLICE IN ONE FILE
-build/spice/cells.spice: $(NETLISTS) spice/whaslice_core.spice
+# CORE AND ALL CELLS BELOW THE SLICE
+build/spice/whaslice_core.spice: build/xschem/ota.spice build/xschem/winsw.spice build/xschem/comparator.spice spice/whaslice_core.spice
+	@mkdir -p build/spice
+	cat $^ > $@
+
+build/spice/cells.spice: build/xschem/bias.spice build/xschem/trimdac.spice build/xschem/testmux.spice build/spice/whaslice_core.spice
 	@mkdir -p build/spice
 	cat $^ > $@
 
@@ -31,3 +35,20 @@ bench: $(patsubst cells/%.sch,build/xschem/%.spice,$(wildcard cells/*.sch))
 
 clean:
 	rm -rf build
+
+# TESTS AND SIGN-OFF
+# signoff exits 1 on SIGNOFF FAIL and 0 on OPEN or PASS.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test check
+test:
+	tclsh tests/all.tcl
+
+check: cells
+	$(MAKE) -s test
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending

@@ -13,12 +13,18 @@ proc corner::names {} {
     dict keys $table
 }
 
+# The process letters alone name the corner that carries them.
 proc corner::get {name} {
     variable table
+    set aliases {ss ss_cold ff ff_hot}
+    if {[dict exists $aliases $name]} {
+        set name [dict get $aliases $name]
+    }
     if {![dict exists $table $name]} {
         error "unknown corner '$name', expected one of: [join [names] {, }]"
     }
-    dict get $table $name
+    dict set entry name $name
+    dict merge [dict get $table $name] $entry
 }
 
 # The combined library's sections as plain includes, because a .lib call
@@ -32,7 +38,7 @@ proc corner::header {name {seed 0}} {
     set mismatch [expr {$seed > 0 ? 1 : 0}]
     set rescap [expr {$res eq "nom" ? "res_typical__cap_typical" : "res_${res}__cap_${cap}"}]
 
-    lappend lines "* models at $name, seed $seed"
+    lappend lines "* models at [dict get $c name], seed $seed"
     lappend lines ".param MC_MM_SWITCH=$mismatch" ".param MC_PR_SWITCH=0"
     lappend lines ".param corner_factor=1" ".param process_mc_factor=1" ".param mismatch_factor=1"
     foreach f [list parameters_fet_$process parameters_res_$res parameters_cap_$cap \
@@ -57,5 +63,9 @@ if {[info exists argv0] && [file tail $argv0] eq "corner.tcl"} {
         exit 2
     }
     if {$seed eq ""} { set seed 0 }
-    puts [corner::header $name $seed]
+    if {[catch {corner::header $name $seed} text]} {
+        puts stderr $text
+        exit 1
+    }
+    puts $text
 }
