@@ -1,0 +1,198 @@
+# Input-referred noise of the window difference, estimated from .noise.
+#
+# ngspice has no periodic noise analysis and its devices are silent in
+# transient, so each term below is a stationary .noise spectrum weighted by the
+# window that the slice applies to it, or a sampled kT/C term.
+
+source [file join [file dirname [info script]] .. tester corner.tcl]
+
+namespace eval noise {
+    variable boltzmann 1.380649e-23
+    variable window 1e-9        ;# each integration window
+    variable gap 0.1e-9         ;# dump gap between the windows
+    variable dac_time 2.7e-9    ;# DAC integrates from the release of RST to the strobe
+    variable capacitor 200e-15  ;# each integrating capacitor
+}
+
+# SPECTRA AND WEIGHTS
+proc noise::sinc {x} {
+    if {abs($x) < 1e-12} { return 1.0 }
+    set arg [expr {acos(-1) * $x}]
+    expr {sin($arg) / $arg}
+}
+
+# Squared magnitude of the Fourier transform of +1 over the early window and
+# -1 over the late one, which start window + gap apart.
+proc noise::window_weight {f} {
+    variable window
+    variable gap
+    set shape [expr {$window * [sinc [expr {$f * $window}]]}]
+    set lag [expr {sin(acos(-1) * $f * ($window + $gap))}]
+    expr {4.0 * $shape * $shape * $lag * $lag}
+}
+
+proc noise::box_weight {f length} {
+    set shape [expr {$length * [sinc [expr {$f * $length}]]}]
+    expr {$shape * $shape}
+}
+
+# Trapezoid rule over a one-sided density in units^2/Hz.
+proc noise::integrate {spectrum weight} {
+    set total 0.0
+    foreach {f0 s0} [lrange $spectrum 0 end-2] {f1 s1} [lrange $spectrum 2 end] {
+        if {$f1 eq ""} break
+        set y0 [expr {$s0 * $s0 * [{*}$weight $f0]}]
+        set y1 [expr {$s1 * $s1 * [{*}$weight $f1]}]
+        set total [expr {$total + 0.5 * ($y0 + $y1) * ($f1 - $f0)}]
+    }
+    return $total
+}
+
+# Reads ngspice wrdata output of one real vector: lines of "frequency value".
+proc noise::read_spectrum {path} {
+    if {![file exists $path]} {
+        error "noise spectrum $path was not written"
+    }
+    set in [open $path]
+    set pairs {}
+    foreach line [split [read $in] \n] {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
+            || ![string is double -strict [lindex $line 1]]} {
+            close $in
+            error "unreadable line in $path: $line"
+        }
+        lappend pairs {*}$line
+    }
+    close $in
+    if {[llength $pairs] < 20} {
+        error "noise spectrum $path holds [expr {[llength $pairs] / 2}] points"
+    }
+    return $pairs
+}
+
+# DECK
+proc noise::deck {header netlist dir} {
+    set text [string map [list @HEADER@ [file normalize $header] @NETLIST@ [file normalize $netlist] @DIR@ $dir] {noise of the transconductor and the trim DAC
+.include @HEADER@
+.include @NETLIST@
+
+* BIAS, TRANSCONDUCTOR AND DAC AT MID-SCALE
+xbias vdd 0 vbn vpc vcn vdac bias
+xota vdd 0 inp vrep o vbn vpc vcn ota
+xdac vdd 0 rst 0 0 0 0 0 vdd inte intl vrst vdac trimdac
+vdd vdd 0 {vdd}
+vrst_pin rst 0 0
+
+* SOURCES WITH THEIR IMPEDANCES
+vin in 0 dc 1.2 ac 1
+rin in inp 100
+vrep_src rep_src 0 1.2
+rrep rep_src vrep 100
+crep vrep 0 2p
+vrst_src vrst 0 1.2
+
+* OUTPUT CURRENTS INTO HELD NODES
+vo o o_held 0
+vo_held o_held 0 1.2
+ve inte e_held 0
+ve_held e_held 0 1.2
+vl intl l_held 0
+vl_held l_held 0 1.2
+ho ota_current 0 vo 1
+he early_current 0 ve 1
+hl late_current 0 vl 1
+
+.control
+set wr_singlescale
+ac lin 1 1k 1k
+let gm = abs(i(vo))
+print gm
+noise v(ota_current) vin dec 40 1k 200G
+setplot noise1
+wrdata @DIR@/ota_noise.txt onoise_spectrum
+setplot ac1
+noise v(late_current, early_current) vin dec 40 1k 200G
+setplot noise3
+wrdata @DIR@/dac_noise.txt onoise_spectrum
+.endc
+.end
+}]
+    return $text
+}
+
+proc noise::run {header netlist dir} {
+    variable boltzmann
+    variable window
+    variable dac_time
+    variable capacitor
+
+    file mkdir $dir
+    set out [open [file join $dir noise.sp] w]
+    puts $out [deck $header $netlist [file normalize $dir]]
+    close $out
+    set init [open [file join $dir .spiceinit] w]
+    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $init
+
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b noise.sp > noise.log 2>@1}]
+    cd $here
+    set log [open [file join $dir noise.log]]
+    set text [read $log]
+    close $log
+    if {$failed || [regexp -line {^Error} $text]} {
+        error "ngspice failed, see [file join $dir noise.log]"
+    }
+    if {![regexp -line {^gm\s*=\s*(\S+)} $text -> gm]} {
+        error "no transconductance in [file join $dir noise.log]"
+    }
+
+    set temp [expr {$::env(SIGNOFF_TEMP) + 273.15}]
+    set gain_charge [expr {$gm * $window}]
+
+    # transconductor over the two windows
+    set ota [integrate [read_spectrum [file join $dir ota_noise.txt]] noise::window_weight]
+    set ota_uv [expr {1e6 * sqrt($ota) / $gain_charge}]
+
+    # DAC current over its integration time, late less early
+    set dac [integrate [read_spectrum [file join $dir dac_noise.txt]] [list noise::box_weight_dac]]
+    set dac_uv [expr {1e6 * sqrt($dac) / $gain_charge}]
+
+    # reset kT/C sampled on both capacitors
+    set ktc_uv [expr {1e6 * sqrt(2.0 * $boltzmann * $temp * $capacitor) / $gain_charge}]
+
+    return [dict create gm_ms [expr {1e3 * $gm}] ota_uv $ota_uv dac_uv $dac_uv ktc_uv $ktc_uv]
+}
+
+proc noise::box_weight_dac {f} {
+    variable dac_time
+    box_weight $f $dac_time
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "noise.tcl"} {
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        set header $::env(SIGNOFF_HEADER)
+        set netlist $::env(SIGNOFF_NETLIST)
+        set dir $::env(SIGNOFF_DIR)
+    } else {
+        lassign $argv corner
+        if {$corner eq ""} { set corner tt }
+        set dir [file join build noise $corner]
+        file mkdir $dir
+        set header [file join $dir header.spice]
+        set out [open $header w]
+        puts $out [corner::header $corner]
+        close $out
+        set netlist build/spice/cells.spice
+        set ::env(SIGNOFF_TEMP) [dict get [corner::get $corner] temp]
+    }
+    if {[catch {noise::run $header $netlist $dir} terms]} {
+        puts stderr $terms
+        exit 1
+    }
+    dict for {name value} $terms {
+        puts [format "%s = %.4g" $name $value]
+    }
+}
