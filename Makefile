@@ -4,6 +4,7 @@ CORNER   ?= tt
 SEED     ?= 0
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
+.DELETE_ON_ERROR:
 .PHONY: netlist cells bench clean
 
 netlist: $(NETLISTS)
@@ -52,3 +53,8 @@ check: cells
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# TESTER'S TRIM SEARCH
+# make trim CORNER=tt SEED=3, with DECODE=1 to follow it with the pattern
+trim: cells
+	tclsh tester/trim.tcl $(if $(DECODE),-decode) $(CORNER) $(SEED)

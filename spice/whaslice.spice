@@ -3,7 +3,7 @@
 .subckt whaslice VDD VSS VDET VREP VTEST VRST WIN_E WIN_L STROBE RST TEST_EN
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT
 
-xmux VDD VSS TEST_EN WIN_E WIN_L RST VDET VTEST VREP INP testmux
+xmux VDD VSS TEST_EN WIN_E RST VDET VTEST VREP INP testmux
 xcore VDD VSS INP VREP VRST WIN_E WIN_L STROBE RST INTE INTL DOUT VBN VPC VCN whaslice_core
 xbias VDD VSS VBN VPC VCN VDAC bias
 xdac VDD VSS RST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 INTE INTL VRST VDAC trimdac

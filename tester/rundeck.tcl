@@ -15,6 +15,8 @@ proc rundeck {deck corner seed} {
     set out [open [file join $dir run.sp] w]
     puts $out [lindex $lines 0]
     puts $out [corner::header $corner $seed]
+    set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    puts $out ".include $cells"
     foreach netlist [lsort [glob -nocomplain build/xschem/*.spice spice/*.spice]] {
         puts $out ".include [file normalize $netlist]"
     }

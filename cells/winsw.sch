@@ -1,0 +1,688 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -200 -1200 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 -1160 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -200 -1120 0 0 {name=p3 lab=WIN_E}
+C {devices/ipin.sym} -200 -1080 0 0 {name=p4 lab=WIN_L}
+C {devices/ipin.sym} -200 -1040 0 0 {name=p5 lab=RST}
+C {devices/iopin.sym} -200 -1000 0 0 {name=p6 lab=O}
+C {devices/iopin.sym} -200 -960 0 0 {name=p7 lab=INTE}
+C {devices/iopin.sym} -200 -920 0 0 {name=p8 lab=INTL}
+C {devices/iopin.sym} -200 -880 0 0 {name=p9 lab=VRST}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -800 0 0 {name=MNE
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -830 2 0 {name=l1 sig_type=std_logic lab=O}
+C {devices/lab_pin.sym} 120 -770 2 0 {name=l2 sig_type=std_logic lab=INTE}
+C {devices/lab_pin.sym} 80 -800 0 0 {name=l3 sig_type=std_logic lab=n_e}
+C {devices/lab_pin.sym} 120 -800 2 0 {name=l4 sig_type=std_logic lab=VSS}
+T {early TG, PMOS carries 1.2 V, drain shared on O} 40 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -800 0 0 {name=MPE
+L=0.35
+W=10
+nf=2
+mult=1
+ad=1.45
+as=2.9
+pd=10.58
+ps=21.16
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 -830 2 0 {name=l5 sig_type=std_logic lab=INTE}
+C {devices/lab_pin.sym} 540 -770 2 0 {name=l6 sig_type=std_logic lab=O}
+C {devices/lab_pin.sym} 500 -800 0 0 {name=l7 sig_type=std_logic lab=p_e}
+C {devices/lab_pin.sym} 540 -800 2 0 {name=l8 sig_type=std_logic lab=VDD}
+T {early TG, PMOS carries 1.2 V, drain shared on O} 460 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 -800 0 0 {name=MNL
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 -830 2 0 {name=l9 sig_type=std_logic lab=O}
+C {devices/lab_pin.sym} 960 -770 2 0 {name=l10 sig_type=std_logic lab=INTL}
+C {devices/lab_pin.sym} 920 -800 0 0 {name=l11 sig_type=std_logic lab=n_l}
+C {devices/lab_pin.sym} 960 -800 2 0 {name=l12 sig_type=std_logic lab=VSS}
+T {late TG, copy of early} 880 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -800 0 0 {name=MPL
+L=0.35
+W=10
+nf=2
+mult=1
+ad=1.45
+as=2.9
+pd=10.58
+ps=21.16
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 -830 2 0 {name=l13 sig_type=std_logic lab=INTL}
+C {devices/lab_pin.sym} 1380 -770 2 0 {name=l14 sig_type=std_logic lab=O}
+C {devices/lab_pin.sym} 1340 -800 0 0 {name=l15 sig_type=std_logic lab=p_l}
+C {devices/lab_pin.sym} 1380 -800 2 0 {name=l16 sig_type=std_logic lab=VDD}
+T {late TG, copy of early} 1300 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1780 -800 0 0 {name=MND
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 -830 2 0 {name=l17 sig_type=std_logic lab=O}
+C {devices/lab_pin.sym} 1800 -770 2 0 {name=l18 sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 1760 -800 0 0 {name=l19 sig_type=std_logic lab=n_d}
+C {devices/lab_pin.sym} 1800 -800 2 0 {name=l20 sig_type=std_logic lab=VSS}
+T {dump TG, same size so O sees equal junctions} 1720 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -800 0 0 {name=MPD
+L=0.35
+W=10
+nf=2
+mult=1
+ad=1.45
+as=2.9
+pd=10.58
+ps=21.16
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 -830 2 0 {name=l21 sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 2220 -770 2 0 {name=l22 sig_type=std_logic lab=O}
+C {devices/lab_pin.sym} 2180 -800 0 0 {name=l23 sig_type=std_logic lab=p_d}
+C {devices/lab_pin.sym} 2220 -800 2 0 {name=l24 sig_type=std_logic lab=VDD}
+T {dump TG, same size so O sees equal junctions} 2140 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -540 0 0 {name=MNRE
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -570 2 0 {name=l25 sig_type=std_logic lab=INTE}
+C {devices/lab_pin.sym} 120 -510 2 0 {name=l26 sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 80 -540 0 0 {name=l27 sig_type=std_logic lab=n_r}
+C {devices/lab_pin.sym} 120 -540 2 0 {name=l28 sig_type=std_logic lab=VSS}
+T {reset TG, on the 200 fF node} 40 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -540 0 0 {name=MPRE
+L=0.35
+W=12
+nf=2
+mult=1
+ad=1.74
+as=3.48
+pd=12.58
+ps=25.16
+nrd=0.0242 nrs=0.0242
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 -570 2 0 {name=l29 sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 540 -510 2 0 {name=l30 sig_type=std_logic lab=INTE}
+C {devices/lab_pin.sym} 500 -540 0 0 {name=l31 sig_type=std_logic lab=p_r}
+C {devices/lab_pin.sym} 540 -540 2 0 {name=l32 sig_type=std_logic lab=VDD}
+T {reset TG, on the 200 fF node} 460 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 -540 0 0 {name=MNRL
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 -570 2 0 {name=l33 sig_type=std_logic lab=INTL}
+C {devices/lab_pin.sym} 960 -510 2 0 {name=l34 sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 920 -540 0 0 {name=l35 sig_type=std_logic lab=n_r}
+C {devices/lab_pin.sym} 960 -540 2 0 {name=l36 sig_type=std_logic lab=VSS}
+T {reset TG, copy for late} 880 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -540 0 0 {name=MPRL
+L=0.35
+W=12
+nf=2
+mult=1
+ad=1.74
+as=3.48
+pd=12.58
+ps=25.16
+nrd=0.0242 nrs=0.0242
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 -570 2 0 {name=l37 sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 1380 -510 2 0 {name=l38 sig_type=std_logic lab=INTL}
+C {devices/lab_pin.sym} 1340 -540 0 0 {name=l39 sig_type=std_logic lab=p_r}
+C {devices/lab_pin.sym} 1380 -540 2 0 {name=l40 sig_type=std_logic lab=VDD}
+T {reset TG, copy for late} 1300 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 240 0 0 {name=MNNE
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0.4462 nrs=0.4462
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 210 2 0 {name=l105 sig_type=std_logic lab=n_e}
+C {devices/lab_pin.sym} 960 270 2 0 {name=l106 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 240 0 0 {name=l107 sig_type=std_logic lab=p_e}
+C {devices/lab_pin.sym} 960 240 2 0 {name=l108 sig_type=std_logic lab=VSS}
+T {early NMOS gate} 880 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 240 0 0 {name=MPNE
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0.2231 nrs=0.2231
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 210 2 0 {name=l109 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 270 2 0 {name=l110 sig_type=std_logic lab=n_e}
+C {devices/lab_pin.sym} 1340 240 0 0 {name=l111 sig_type=std_logic lab=p_e}
+C {devices/lab_pin.sym} 1380 240 2 0 {name=l112 sig_type=std_logic lab=VDD}
+T {early NMOS gate} 1300 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 240 0 0 {name=MNNL
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0.4462 nrs=0.4462
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 210 2 0 {name=l113 sig_type=std_logic lab=n_l}
+C {devices/lab_pin.sym} 1800 270 2 0 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1760 240 0 0 {name=l115 sig_type=std_logic lab=p_l}
+C {devices/lab_pin.sym} 1800 240 2 0 {name=l116 sig_type=std_logic lab=VSS}
+T {late, copy of early} 1720 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 240 0 0 {name=MPNL
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0.2231 nrs=0.2231
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 210 2 0 {name=l117 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2220 270 2 0 {name=l118 sig_type=std_logic lab=n_l}
+C {devices/lab_pin.sym} 2180 240 0 0 {name=l119 sig_type=std_logic lab=p_l}
+C {devices/lab_pin.sym} 2220 240 2 0 {name=l120 sig_type=std_logic lab=VDD}
+T {late, copy of early} 2140 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 500 0 0 {name=MNND
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0.4462 nrs=0.4462
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 470 2 0 {name=l121 sig_type=std_logic lab=n_d}
+C {devices/lab_pin.sym} 120 530 2 0 {name=l122 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 80 500 0 0 {name=l123 sig_type=std_logic lab=p_d}
+C {devices/lab_pin.sym} 120 500 2 0 {name=l124 sig_type=std_logic lab=VSS}
+T {dump NMOS gate} 40 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 500 0 0 {name=MPND
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0.2231 nrs=0.2231
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 470 2 0 {name=l125 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 540 530 2 0 {name=l126 sig_type=std_logic lab=n_d}
+C {devices/lab_pin.sym} 500 500 0 0 {name=l127 sig_type=std_logic lab=p_d}
+C {devices/lab_pin.sym} 540 500 2 0 {name=l128 sig_type=std_logic lab=VDD}
+T {dump NMOS gate} 460 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 500 0 0 {name=MNPR
+L=0.15
+W=1.5
+nf=1
+mult=1
+ad=0.435
+as=0.435
+pd=3.58
+ps=3.58
+nrd=0.1933 nrs=0.1933
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 470 2 0 {name=l129 sig_type=std_logic lab=p_r}
+C {devices/lab_pin.sym} 960 530 2 0 {name=l130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 500 0 0 {name=l131 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 960 500 2 0 {name=l132 sig_type=std_logic lab=VSS}
+T {reset PMOS gates} 880 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 500 0 0 {name=MPPR
+L=0.15
+W=3
+nf=1
+mult=1
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
+nrd=0.0967 nrs=0.0967
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 470 2 0 {name=l133 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 530 2 0 {name=l134 sig_type=std_logic lab=p_r}
+C {devices/lab_pin.sym} 1340 500 0 0 {name=l135 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 1380 500 2 0 {name=l136 sig_type=std_logic lab=VDD}
+T {reset PMOS gates} 1300 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 500 0 0 {name=MNNR
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0.4462 nrs=0.4462
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 470 2 0 {name=l137 sig_type=std_logic lab=n_r}
+C {devices/lab_pin.sym} 1800 530 2 0 {name=l138 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1760 500 0 0 {name=l139 sig_type=std_logic lab=p_r}
+C {devices/lab_pin.sym} 1800 500 2 0 {name=l140 sig_type=std_logic lab=VSS}
+T {reset NMOS gates} 1720 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 500 0 0 {name=MPNR
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0.2231 nrs=0.2231
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 470 2 0 {name=l141 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2220 530 2 0 {name=l142 sig_type=std_logic lab=n_r}
+C {devices/lab_pin.sym} 2180 500 0 0 {name=l143 sig_type=std_logic lab=p_r}
+C {devices/lab_pin.sym} 2220 500 2 0 {name=l144 sig_type=std_logic lab=VDD}
+T {reset NMOS gates} 2140 550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 100 760 0 0 {name=cw_o
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 100 730 0 0 {name=l145 sig_type=std_logic lab=O}
+C {devices/lab_pin.sym} 100 790 0 0 {name=l146 sig_type=std_logic lab=VSS}
+T {wire, OTA to three TGs} 40 810 0 0 0.2 0.2 {}
+C {devices/capa.sym} 520 760 0 0 {name=cw_inte
+m=1
+value=3f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 520 730 0 0 {name=l147 sig_type=std_logic lab=INTE}
+C {devices/lab_pin.sym} 520 790 0 0 {name=l148 sig_type=std_logic lab=VSS}
+T {wire to capacitor and comparator} 460 810 0 0 0.2 0.2 {}
+C {devices/capa.sym} 940 760 0 0 {name=cw_intl
+m=1
+value=3f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 940 730 0 0 {name=l149 sig_type=std_logic lab=INTL}
+C {devices/lab_pin.sym} 940 790 0 0 {name=l150 sig_type=std_logic lab=VSS}
+T {wire to capacitor and comparator} 880 810 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1360 760 0 0 {name=cw_vrst
+m=1
+value=3f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 1360 730 0 0 {name=l151 sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 1360 790 0 0 {name=l152 sig_type=std_logic lab=VSS}
+T {wire, VRST rail} 1300 810 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1780 760 0 0 {name=cw_p_e
+m=1
+value=1f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 1780 730 0 0 {name=l153 sig_type=std_logic lab=p_e}
+C {devices/lab_pin.sym} 1780 790 0 0 {name=l154 sig_type=std_logic lab=VSS}
+T {gate line} 1720 810 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 760 0 0 {name=cw_p_l
+m=1
+value=1f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2200 730 0 0 {name=l155 sig_type=std_logic lab=p_l}
+C {devices/lab_pin.sym} 2200 790 0 0 {name=l156 sig_type=std_logic lab=VSS}
+T {gate line} 2140 810 0 0 0.2 0.2 {}
+C {devices/capa.sym} 100 1020 0 0 {name=cw_p_d
+m=1
+value=1f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 100 990 0 0 {name=l157 sig_type=std_logic lab=p_d}
+C {devices/lab_pin.sym} 100 1050 0 0 {name=l158 sig_type=std_logic lab=VSS}
+T {gate line} 40 1070 0 0 0.2 0.2 {}
+C {devices/capa.sym} 520 1020 0 0 {name=cw_p_r
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 520 990 0 0 {name=l159 sig_type=std_logic lab=p_r}
+C {devices/lab_pin.sym} 520 1050 0 0 {name=l160 sig_type=std_logic lab=VSS}
+T {gate line to both reset TGs} 460 1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=MPPE
+L=0.15
+W=6
+nf=1
+mult=1
+ad=1.74
+as=1.74
+pd=12.58
+ps=12.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 970 0 0 {name=l_MPPE_120_970 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 80 1000 0 0 {name=l_MPPE_80_1000 sig_type=std_logic lab=WIN_E}
+C {devices/lab_pin.sym} 120 1030 0 0 {name=l_MPPE_120_1030 sig_type=std_logic lab=p_e}
+C {devices/lab_pin.sym} 120 1000 0 0 {name=l_MPPE_120_1000 sig_type=std_logic lab=VDD}
+T {early PMOS gate, strong pull-up turns the window off fast} 140 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1100 0 0 {name=MNPE
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 1070 0 0 {name=l_MNPE_120_1070 sig_type=std_logic lab=p_e}
+C {devices/lab_pin.sym} 80 1100 0 0 {name=l_MNPE_80_1100 sig_type=std_logic lab=WIN_E}
+C {devices/lab_pin.sym} 120 1130 0 0 {name=l_MNPE_120_1130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 1100 0 0 {name=l_MNPE_120_1100 sig_type=std_logic lab=VSS}
+T {weak pull-down opens the window after the dump is off} 140 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1000 0 0 {name=MPPL
+L=0.15
+W=6
+nf=1
+mult=1
+ad=1.74
+as=1.74
+pd=12.58
+ps=12.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 970 0 0 {name=l_MPPL_540_970 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 500 1000 0 0 {name=l_MPPL_500_1000 sig_type=std_logic lab=WIN_L}
+C {devices/lab_pin.sym} 540 1030 0 0 {name=l_MPPL_540_1030 sig_type=std_logic lab=p_l}
+C {devices/lab_pin.sym} 540 1000 0 0 {name=l_MPPL_540_1000 sig_type=std_logic lab=VDD}
+T {late, copy of early} 560 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1100 0 0 {name=MNPL
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1070 0 0 {name=l_MNPL_540_1070 sig_type=std_logic lab=p_l}
+C {devices/lab_pin.sym} 500 1100 0 0 {name=l_MNPL_500_1100 sig_type=std_logic lab=WIN_L}
+C {devices/lab_pin.sym} 540 1130 0 0 {name=l_MNPL_540_1130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 540 1100 0 0 {name=l_MNPL_540_1100 sig_type=std_logic lab=VSS}
+T {late, copy of early} 560 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 1000 0 0 {name=MPWEB
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 970 0 0 {name=l_MPWEB_1800_970 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1760 1000 0 0 {name=l_MPWEB_1760_1000 sig_type=std_logic lab=WIN_E}
+C {devices/lab_pin.sym} 1800 1030 0 0 {name=l_MPWEB_1800_1030 sig_type=std_logic lab=we_b}
+C {devices/lab_pin.sym} 1800 1000 0 0 {name=l_MPWEB_1800_1000 sig_type=std_logic lab=VDD}
+T {fast copy of the pin for the dump only} 1820 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 1100 0 0 {name=MNWEB
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 1070 0 0 {name=l_MNWEB_1800_1070 sig_type=std_logic lab=we_b}
+C {devices/lab_pin.sym} 1760 1100 0 0 {name=l_MNWEB_1760_1100 sig_type=std_logic lab=WIN_E}
+C {devices/lab_pin.sym} 1800 1130 0 0 {name=l_MNWEB_1800_1130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 1100 0 0 {name=l_MNWEB_1800_1100 sig_type=std_logic lab=VSS}
+T {balanced edges} 1820 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1000 0 0 {name=MPWLB
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 970 0 0 {name=l_MPWLB_2220_970 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2180 1000 0 0 {name=l_MPWLB_2180_1000 sig_type=std_logic lab=WIN_L}
+C {devices/lab_pin.sym} 2220 1030 0 0 {name=l_MPWLB_2220_1030 sig_type=std_logic lab=wl_b}
+C {devices/lab_pin.sym} 2220 1000 0 0 {name=l_MPWLB_2220_1000 sig_type=std_logic lab=VDD}
+T {late, copy of early} 2240 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1100 0 0 {name=MNWLB
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1070 0 0 {name=l_MNWLB_2220_1070 sig_type=std_logic lab=wl_b}
+C {devices/lab_pin.sym} 2180 1100 0 0 {name=l_MNWLB_2180_1100 sig_type=std_logic lab=WIN_L}
+C {devices/lab_pin.sym} 2220 1130 0 0 {name=l_MNWLB_2220_1130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 1100 0 0 {name=l_MNWLB_2220_1100 sig_type=std_logic lab=VSS}
+T {late, copy of early} 2240 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1000 0 0 {name=MPPD0
+L=0.15
+W=3
+nf=1
+mult=1
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 970 0 0 {name=l_MPPD0_960_970 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 1000 0 0 {name=l_MPPD0_920_1000 sig_type=std_logic lab=we_b}
+C {devices/lab_pin.sym} 960 1030 0 0 {name=l_MPPD0_960_1030 sig_type=std_logic lab=p_d}
+C {devices/lab_pin.sym} 960 1000 0 0 {name=l_MPPD0_960_1000 sig_type=std_logic lab=VDD}
+T {dump off one fast stage after a window pin rises, before its TG opens} 980 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1000 0 0 {name=MPPD1
+L=0.15
+W=3
+nf=1
+mult=1
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 970 0 0 {name=l_MPPD1_1380_970 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1340 1000 0 0 {name=l_MPPD1_1340_1000 sig_type=std_logic lab=wl_b}
+C {devices/lab_pin.sym} 1380 1030 0 0 {name=l_MPPD1_1380_1030 sig_type=std_logic lab=p_d}
+C {devices/lab_pin.sym} 1380 1000 0 0 {name=l_MPPD1_1380_1000 sig_type=std_logic lab=VDD}
+T {dump NAND} 1400 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 1100 0 0 {name=MNPD0
+L=0.15
+W=3
+nf=1
+mult=1
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 1070 0 0 {name=l_MNPD0_960_1070 sig_type=std_logic lab=p_d}
+C {devices/lab_pin.sym} 920 1100 0 0 {name=l_MNPD0_920_1100 sig_type=std_logic lab=we_b}
+C {devices/lab_pin.sym} 960 1130 0 0 {name=l_MNPD0_960_1130 sig_type=std_logic lab=pd_s}
+C {devices/lab_pin.sym} 960 1100 0 0 {name=l_MNPD0_960_1100 sig_type=std_logic lab=VSS}
+T {dump NAND, series pair} 980 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1100 0 0 {name=MNPD1
+L=0.15
+W=3
+nf=1
+mult=1
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 1070 0 0 {name=l_MNPD1_1380_1070 sig_type=std_logic lab=pd_s}
+C {devices/lab_pin.sym} 1340 1100 0 0 {name=l_MNPD1_1340_1100 sig_type=std_logic lab=wl_b}
+C {devices/lab_pin.sym} 1380 1130 0 0 {name=l_MNPD1_1380_1130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1380 1100 0 0 {name=l_MNPD1_1380_1100 sig_type=std_logic lab=VSS}
+T {dump NAND, series pair} 1400 1140 0 0 0.2 0.2 {}

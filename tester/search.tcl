@@ -1,0 +1,426 @@
+namespace eval search {
+    variable lsb 0.28e-3
+    variable resolution 20e-6
+    variable strobes 8
+    variable codes 64
+    variable mid_code 32
+    variable extensions 3
+
+    # ngspice session
+    variable channel ""
+    variable dir ""
+    variable log ""
+    variable step_log ""
+    variable steps {}
+    variable tstep 10p
+    variable pulse_step 10p
+    variable ticks ""
+}
+
+# COUNT FILE
+
+# A count file reads, line by line:
+#   frames N
+#   decisions D1 ... DN   (each 0 or 1)
+#   ones K
+proc search::read_count {path {frames ""}} {
+    if {![file exists $path]} {
+        error "count file $path is missing"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    if {[string trim $text] eq ""} {
+        error "count file $path is empty"
+    }
+
+    set lines {}
+    foreach line [split [string trim $text] \n] {
+        lappend lines [string trim $line]
+    }
+    if {[llength $lines] != 3} {
+        error "count file $path is truncated or garbled: expected 3 lines (frames, decisions, ones), found [llength $lines]"
+    }
+    lassign $lines frame_line decision_line ones_line
+
+    if {![regexp {^frames\s+([0-9]+)$} $frame_line -> count] || $count == 0} {
+        error "count file $path is garbled: bad frames line '$frame_line'"
+    }
+    if {![regexp {^decisions((\s+[01])+)$} $decision_line -> list]} {
+        error "count file $path is garbled: bad decisions line '$decision_line'"
+    }
+    if {![regexp {^ones\s+([0-9]+)$} $ones_line -> ones]} {
+        error "count file $path is garbled: bad ones line '$ones_line'"
+    }
+    set decisions [string trim $list]
+    if {[llength $decisions] != $count} {
+        error "count file $path is truncated: $count frames announced, [llength $decisions] decisions found"
+    }
+    if {$frames ne "" && $count != $frames} {
+        error "count file $path holds $count frames, $frames expected"
+    }
+    if {[tcl::mathop::+ {*}$decisions] != $ones} {
+        error "count file $path is garbled: ones $ones does not match its decisions"
+    }
+    dict create frames [expr {$count}] decisions $decisions ones [expr {$ones}]
+}
+
+# PRBS7, x^7 + x^6 + 1 from the all-ones seed, one bit a frame from frame 0
+proc search::prbs7 {count} {
+    set state 0x7f
+    set bits {}
+    for {set i 0} {$i < $count} {incr i} {
+        set bit [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
+        set state [expr {(($state << 1) | $bit) & 0x7f}]
+        lappend bits $bit
+    }
+    return $bits
+}
+
+# SEARCH
+
+# The measure command is called as {*}$measure PHASE MODE CODE LEVEL, with
+# MODE test or normal and LEVEL in volts, and returns the number of ones out
+# of the strobes of one count.
+proc search::majority {ones} {
+    variable strobes
+    expr {2 * $ones > $strobes ? 1 : (2 * $ones < $strobes ? 0 : "half")}
+}
+
+proc search::sar {measure} {
+    variable codes
+    set code 0
+    for {set bit [expr {int(log($codes) / log(2)) - 1}]} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        set ones [{*}$measure sar test $trial 0.0]
+
+        # Mostly ones at zero level means the late side still wins, so the
+        # null lies at a higher code.
+        if {[majority $ones] eq "1"} {
+            set code $trial
+        }
+    }
+    return $code
+}
+
+# Bisects the level between low (mostly ones) and high (mostly zeros). When
+# every count falls on one side, the trip point lies beyond the bracket, so the
+# bracket moves by its own width, at most extensions times.
+proc search::bisect {measure phase mode code centre half_width} {
+    variable resolution
+    variable extensions
+    set width [expr {2.0 * $half_width}]
+    set low [expr {$centre - $half_width}]
+    set high [expr {$centre + $half_width}]
+    set count [expr {max(1, int(ceil(log($width / $resolution) / log(2) - 1e-9)))}]
+
+    set last none
+    for {set moves 0} {1} {incr moves} {
+        set moved_low 0
+        set moved_high 0
+        for {set i 0} {$i < $count} {incr i} {
+            set level [expr {($low + $high) / 2.0}]
+            set ones [{*}$measure $phase $mode $code $level]
+            switch -- [majority $ones] {
+                1 { set low $level; set moved_low 1 }
+                0 { set high $level; set moved_high 1 }
+                half {
+                    set low $level
+                    set high $level
+                    set moved_low 1
+                    set moved_high 1
+                    break
+                }
+            }
+        }
+
+        set pinned none
+        if {!$moved_low} { set pinned low }
+        if {!$moved_high} { set pinned high }
+
+        # Pinned back towards the edge just left: the trip sits on that edge
+        if {$pinned eq "high" && $last eq "low"} {
+            return [dict create trip $high pinned none moves $moves]
+        }
+        if {$pinned eq "low" && $last eq "high"} {
+            return [dict create trip $low pinned none moves $moves]
+        }
+
+        if {$pinned eq "none"} {
+            return [dict create trip [expr {($low + $high) / 2.0}] pinned none moves $moves]
+        }
+        if {$moves == $extensions} {
+            set edge [expr {$pinned eq "low" ? $low : $high}]
+            return [dict create trip $edge pinned $pinned moves $moves]
+        }
+        if {$pinned eq "low"} {
+            set high $low
+            set low [expr {$high - $width}]
+        } else {
+            set low $high
+            set high [expr {$low + $width}]
+        }
+        set last $pinned
+    }
+}
+
+# Keeps the first code unless the second has a strictly smaller |trip|.
+proc search::pick {first first_trip second second_trip} {
+    if {$second ne "" && abs($second_trip) < abs($first_trip)} {
+        return [list $second $second_trip]
+    }
+    list $first $first_trip
+}
+
+proc search::trim {measure} {
+    variable lsb
+    variable codes
+    variable mid_code
+    set warnings {}
+
+    # SAR ON THE CODE
+    # The SAR code is the highest whose count is mostly ones at zero level, so
+    # its trip lies between 0 and 1 LSB and the next code's between -1 and 0.
+    set code_sar [sar $measure]
+
+    # UNTRIMMED TRIP
+    set before [bisect $measure before test $mid_code [expr {($code_sar - $mid_code + 0.5) * $lsb}] $lsb]
+    set offset_before [dict get $before trip]
+
+    # TRIP AT THE SAR CODE AND ITS NEIGHBOUR
+    if {$code_sar == $mid_code} {
+        set at_sar $before
+    } else {
+        set at_sar [bisect $measure sar_code test $code_sar [expr {0.5 * $lsb}] $lsb]
+    }
+    set trip_sar [dict get $at_sar trip]
+    set neighbour [expr {$trip_sar > 0 ? $code_sar + 1 : $code_sar - 1}]
+    set trip_neighbour ""
+    if {$neighbour >= 0 && $neighbour < $codes} {
+        set at_neighbour [bisect $measure neighbour test $neighbour \
+                              [expr {$trip_sar - ($neighbour - $code_sar) * $lsb}] $lsb]
+        set trip_neighbour [dict get $at_neighbour trip]
+    } else {
+        lappend warnings "code $code_sar is at the end of the trim range"
+        set at_neighbour {pinned none}
+        set neighbour ""
+    }
+    lassign [pick $code_sar $trip_sar $neighbour $trip_neighbour] code trip_test
+
+    # NORMAL-MODE TRIP
+    set normal [bisect $measure normal normal $code $trip_test $lsb]
+    set trip_normal [dict get $normal trip]
+
+    set pinned {}
+    foreach {name result} [list "untrimmed trip" $before "trip at code $code_sar" $at_sar \
+                               "trip at code $neighbour" $at_neighbour "normal-mode trip" $normal] {
+        if {[dict get $result pinned] ne "none"} {
+            lappend pinned "$name lies beyond its bracket and its last move"
+        }
+    }
+
+    dict create code $code code_sar $code_sar neighbour $neighbour \
+        offset_before $offset_before trip_sar $trip_sar trip_neighbour $trip_neighbour \
+        trip_test $trip_test trip_normal $trip_normal \
+        offset_after [expr {max(abs($trip_test), abs($trip_normal))}] \
+        warnings $warnings pinned $pinned
+}
+
+# DECK
+
+proc search::write_deck {path header netlist slice cells fixture {vdd ""}} {
+    foreach file [list $header $netlist $slice $cells $fixture] {
+        if {![file readable $file]} {
+            error "cannot read $file"
+        }
+    }
+    set out [open $path w]
+    puts $out "whaslice trim search"
+    puts $out ".include [file normalize $header]"
+    if {$vdd ne ""} {
+        puts $out ".param vdd=$vdd"
+    }
+    puts $out ".include [file normalize $netlist]"
+    puts $out ".include [file normalize $slice]"
+    puts $out ".include [file normalize $cells]"
+    puts $out ".include [file normalize $fixture]"
+    puts $out ".save v(count_q) v(vdrive)"
+    puts $out ".end"
+    close $out
+}
+
+# NGSPICE SESSION
+
+proc search::cpu {} {
+    variable channel
+    variable ticks
+    if {$ticks eq ""} {
+        set ticks [exec getconf CLK_TCK]
+    }
+    set in [open /proc/[pid $channel]/stat]
+    set stat [read $in]
+    close $in
+
+    # Fields after the command name, which may hold spaces
+    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
+    expr {([lindex $fields 11] + [lindex $fields 12]) / double($ticks)}
+}
+
+proc search::open_session {run_dir deck} {
+    variable channel
+    variable dir
+    variable log
+    variable step_log
+    variable steps
+    set dir [file normalize $run_dir]
+    set steps {}
+
+    set init [open [file join $dir .spiceinit] w]
+    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $init
+
+    set log [open [file join $dir ngspice.log] w]
+    set step_log [open [file join $dir steps.log] w]
+    puts $step_log [format "%-5s %-10s %-7s %5s %10s %5s %8s" step phase mode code level_mv ones cpu_s]
+    set here [pwd]
+    cd $dir
+    set channel [open |[list ngspice -p [file tail $deck] 2>@1] r+]
+    cd $here
+    fconfigure $channel -buffering line
+    send {}
+}
+
+# Sends commands and reads ngspice's output up to a marker, failing on any
+# error that ngspice reports.
+proc search::send {commands} {
+    variable channel
+    variable log
+    variable dir
+    set marker "@@[clock clicks]"
+    foreach command $commands {
+        puts $channel $command
+    }
+    puts $channel "echo $marker"
+
+    set output {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            error "ngspice ended unexpectedly, see [file join $dir ngspice.log]"
+        }
+        puts $log $line
+        if {$line eq $marker} {
+            break
+        }
+        lappend output $line
+    }
+    flush $log
+    foreach line $output {
+        if {[regexp -nocase {\merror\M|aborted|too small|singular|no such vector|failed!} $line]} {
+            error "ngspice failed: $line, see [file join $dir ngspice.log]"
+        }
+    }
+    return $output
+}
+
+proc search::close_session {} {
+    variable channel
+    variable log
+    variable step_log
+    if {$channel eq ""} {
+        return
+    }
+    close $step_log
+    puts $channel quit
+    flush $channel
+    while {[gets $channel line] >= 0} {
+        puts $log $line
+    }
+    set status [catch {close $channel} message]
+    set channel ""
+    close $log
+    if {$status} {
+        error "ngspice exited with an error: $message"
+    }
+}
+
+# Runs frames 0 to last+1 and reads DOUT as the counter takes it, at the WIN_E
+# rise that follows each of frames 1 to last.
+proc search::run_frames {parameters last tmax} {
+    variable dir
+    variable tstep
+    set count_file [file join $dir count.txt]
+    file delete $count_file
+
+    set commands {}
+    dict for {name value} $parameters {
+        lappend commands "alterparam $name=$value"
+    }
+    lappend commands reset
+    set stop [expr {(4.0 + 10.0 * ($last + 1) + 1.0) * 1e-9}]
+    lappend commands "tran $tstep $stop 0 $tmax"
+    lappend commands "meas tran vsupply find v(vdrive) at=1n"
+
+    # Q is read 0.8 ns after each counter clock
+    set names {}
+    for {set frame 1} {$frame <= $last} {incr frame} {
+        set at [expr {(4.0 + 10.0 * ($frame + 1) + 0.8) * 1e-9}]
+        lappend commands "meas tran q$frame find v(count_q) at=$at"
+        lappend commands "let d$frame = q$frame gt vsupply/2"
+        lappend names "\$&d$frame"
+    }
+    lappend commands "let ones = [join [lmap name $names {string range $name 2 end}] +]"
+    lappend commands "echo \"frames $last\" > count.txt"
+    lappend commands "echo \"decisions [join $names]\" >> count.txt"
+    lappend commands "echo \"ones \$&ones\" >> count.txt"
+    lappend commands "destroy all"
+    send $commands
+    read_count $count_file $last
+}
+
+# One count of 8 decisions, written to the step log
+proc search::spice_measure {phase mode code level} {
+    variable steps
+    variable step_log
+    variable tstep
+    set test_en [expr {$mode eq "test" ? 1 : 0}]
+    set parameters [dict create code $code test_en $test_en pulses 0 \
+                        vtest [expr {$test_en ? $level : 0.0}] \
+                        level [expr {$test_en ? 0.0 : $level}]]
+    set start [cpu]
+    set count [run_frames $parameters 8 $tstep]
+    set cpu [expr {[cpu] - $start}]
+    set ones [dict get $count ones]
+    lappend steps [dict create phase $phase mode $mode code $code level $level ones $ones cpu $cpu]
+    puts $step_log [format "%-5d %-10s %-7s %5d %10.4f %5d %8.2f" \
+                        [llength $steps] $phase $mode $code [expr {$level * 1e3}] $ones $cpu]
+    flush $step_log
+    return $ones
+}
+
+# The 64-frame pattern in normal mode at 1 mV pulses; returns the errors
+proc search::spice_decode {code {frames 64}} {
+    variable tstep
+    variable pulse_step
+    set tmax [expr {min([scale $tstep], [scale $pulse_step])}]
+    set parameters [dict create code $code test_en 0 pulses 1 amp 1m vtest 0.0 level 0.0]
+    set start [cpu]
+    set count [run_frames $parameters $frames $tmax]
+    set expected [lrange [prbs7 [expr {$frames + 1}]] 1 end]
+    set errors 0
+    foreach got [dict get $count decisions] want $expected {
+        if {$got != $want} {
+            incr errors
+        }
+    }
+    dict create bit_errors $errors decisions [dict get $count decisions] \
+        expected $expected cpu [expr {[cpu] - $start}]
+}
+
+# SPICE scale suffixes for the few that the steps use
+proc search::scale {value} {
+    if {[regexp {^([-+0-9.eE]+)([fpnum]?)$} $value -> number suffix]} {
+        set factor [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3} $suffix]
+        return [expr {$number * $factor}]
+    }
+    error "cannot read the value '$value'"
+}

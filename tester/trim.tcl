@@ -1,0 +1,143 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here corner.tcl]
+source [file join $here search.tcl]
+
+proc usage {} {
+    puts stderr "usage: tclsh tester/trim.tcl ?-decode? ?-slice FILE? ?-netlist FILE? ?-dir DIR? ?-tstep T? ?CORNER ?SEED??"
+    exit 2
+}
+
+proc figure {name value} {
+    puts [format "%s = %s" $name $value]
+}
+
+proc millivolts {value} {
+    format %.4f [expr {$value * 1e3}]
+}
+
+# OPTIONS
+set root [file dirname $here]
+set decode 0
+set slice [file join $root spice whaslice.spice]
+set netlist ""
+set run_dir ""
+set positional {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set arg [lindex $argv $i]
+    switch -- $arg {
+        -decode { set decode 1 }
+        -slice { set slice [lindex $argv [incr i]] }
+        -netlist { set netlist [lindex $argv [incr i]] }
+        -dir { set run_dir [lindex $argv [incr i]] }
+        -tstep { set search::tstep [lindex $argv [incr i]] }
+        default {
+            if {[string match -* $arg]} usage
+            lappend positional $arg
+        }
+    }
+}
+lassign $positional corner seed
+if {$corner eq ""} { set corner tt }
+if {$seed eq ""} { set seed 0 }
+
+# MODELS, NETLIST AND RUN FOLDER
+# Under signoff the harness supplies the header, the cell netlist and the folder.
+set vdd ""
+if {[info exists env(SIGNOFF_HEADER)]} {
+    set header $env(SIGNOFF_HEADER)
+    set netlist $env(SIGNOFF_NETLIST)
+    set run_dir $env(SIGNOFF_DIR)
+    if {[info exists env(SIGNOFF_CORNER)]} { set corner $env(SIGNOFF_CORNER) }
+    if {[info exists env(SIGNOFF_SEED)]} { set seed $env(SIGNOFF_SEED) }
+
+    # A header that sets no supply gets the harness's
+    set in [open $header]
+    set text [read $in]
+    close $in
+    if {![regexp -nocase -line {^\s*\.param\s.*\mvdd\s*=} $text] && [info exists env(SIGNOFF_VDD)]} {
+        set vdd $env(SIGNOFF_VDD)
+    }
+} else {
+    if {$run_dir eq ""} {
+        set run_dir [file join $root build trim ${corner}_$seed]
+    }
+    file mkdir $run_dir
+    set header [file join $run_dir header.spice]
+    if {[catch {corner::header $corner $seed} text]} {
+        puts stderr $text
+        exit 2
+    }
+    set out [open $header w]
+    puts $out $text
+    close $out
+    if {$netlist eq ""} {
+        set netlist [file join $root build spice cells.spice]
+    }
+}
+file mkdir $run_dir
+set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set fixture [file join $root benches tester.inc]
+set deck [file join $run_dir search.sp]
+file delete [file join $run_dir steps.log]
+
+# SEARCH
+set status [catch {
+    search::write_deck $deck $header $netlist $slice $cells $fixture $vdd
+    search::open_session $run_dir $deck
+    set result [search::trim search::spice_measure]
+    if {$decode} {
+        set decoded [search::spice_decode [dict get $result code]]
+    }
+    set cpu_total [search::cpu]
+    search::close_session
+} message]
+if {$status} {
+    catch search::close_session
+}
+
+# STEP LOG
+# The session logs each step as it runs, and the outcome goes at its end.
+set out [open [file join $run_dir steps.log] a]
+if {[info exists result]} {
+    foreach warning [concat [dict get $result warnings] [dict get $result pinned]] {
+        puts $out "warning: $warning"
+    }
+}
+if {[info exists decoded]} {
+    puts $out "decode: [dict get $decoded bit_errors] errors, [format %.2f [dict get $decoded cpu]] s"
+    puts $out "decisions [join [dict get $decoded decisions] {}]"
+    puts $out "expected  [join [dict get $decoded expected] {}]"
+}
+if {$status} {
+    puts $out "failed: $message"
+}
+close $out
+
+if {$status} {
+    puts stderr "trim search failed at $corner, seed $seed: $message"
+    exit 1
+}
+
+# A trip point outside every bracket was never measured, so no figure stands
+if {[llength [dict get $result pinned]]} {
+    puts stderr "trim search failed at $corner, seed $seed: [join [dict get $result pinned] {; }]"
+    exit 1
+}
+
+# FIGURES
+foreach warning [dict get $result warnings] {
+    puts stderr "warning: $warning"
+}
+dict with result {
+    figure code $code
+    figure offset_before_signed_mv [millivolts $offset_before]
+    figure offset_before_mv [millivolts [expr {abs($offset_before)}]]
+    figure offset_test_mv [millivolts $trip_test]
+    figure offset_normal_mv [millivolts $trip_normal]
+    figure offset_after_mv [millivolts $offset_after]
+}
+figure steps [llength $search::steps]
+figure cpu_s [format %.1f $cpu_total]
+if {$decode} {
+    figure bit_errors [dict get $decoded bit_errors]
+}
