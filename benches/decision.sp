@@ -19,7 +19,7 @@ meas tran late_close_7 when v(win_l)=$&half fall=1 from=75n
 let delay_bit1_ns = (late_rise - late_close_6) * 1e9
 let delay_bit0_ns = (early_fall - late_close_7) * 1e9
 let delay_ns = delay_bit1_ns
-if delay_bit0_ns > delay_ns
+if delay_bit0_ns gt delay_ns
   let delay_ns = delay_bit0_ns
 end
 echo "delay_bit1_ns = $&delay_bit1_ns"

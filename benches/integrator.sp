@@ -2,7 +2,7 @@ integrator: zero-input difference, early and late gains, test-mode against norma
 .include $ROOT/spice/whaslice.spice
 .include $ROOT/benches/tester.inc
 
-.param code=32
+.param code=32 strobe_en=0
 
 * Each case is one settled frame and frame 1, whose integrators are read 50 ps
 * before the strobe. A difference is V(int_l) - V(int_e).
@@ -14,34 +14,44 @@ alterparam level=0
 alterparam level_late=0
 alterparam vtest=0
 reset
-tran 5p 16.2n 0 10p
-meas tran difference find v(xslice.intl,xslice.inte) at=16.15n
+tran 5p 16.55n 0 100p
+meas tran late_end find v(xslice.intl) at=16.5n
+meas tran early_end find v(xslice.inte) at=16.5n
+let difference = late_end - early_end
 set d_zero = "$&difference"
 
 alterparam level=1m
 reset
-tran 5p 16.2n 0 10p
-meas tran difference find v(xslice.intl,xslice.inte) at=16.15n
+tran 5p 16.55n 0 100p
+meas tran late_end find v(xslice.intl) at=16.5n
+meas tran early_end find v(xslice.inte) at=16.5n
+let difference = late_end - early_end
 set d_early = "$&difference"
 
 alterparam level=0
 alterparam level_late=1m
 reset
-tran 5p 16.2n 0 10p
-meas tran difference find v(xslice.intl,xslice.inte) at=16.15n
+tran 5p 16.55n 0 100p
+meas tran late_end find v(xslice.intl) at=16.5n
+meas tran early_end find v(xslice.inte) at=16.5n
+let difference = late_end - early_end
 set d_late = "$&difference"
 
 alterparam test_en=1
 alterparam level_late=0
 reset
-tran 5p 16.2n 0 10p
-meas tran difference find v(xslice.intl,xslice.inte) at=16.15n
+tran 5p 16.55n 0 100p
+meas tran late_end find v(xslice.intl) at=16.5n
+meas tran early_end find v(xslice.inte) at=16.5n
+let difference = late_end - early_end
 set d_test_zero = "$&difference"
 
 alterparam vtest=1m
 reset
-tran 5p 16.2n 0 10p
-meas tran difference find v(xslice.intl,xslice.inte) at=16.15n
+tran 5p 16.55n 0 100p
+meas tran late_end find v(xslice.intl) at=16.5n
+meas tran early_end find v(xslice.inte) at=16.5n
+let difference = late_end - early_end
 set d_test_level = "$&difference"
 
 * GAINS AND INPUT-REFERRED FIGURES

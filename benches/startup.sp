@@ -47,7 +47,7 @@ let k = vector(n)
 let tail_out = abs(i(Vtail) / $tail_op - 1) gt 0.05
 let dac_out = abs(i(Vintl) / $dac_op - 1) gt 0.05
 let last = vecmax(tail_out * k)
-if vecmax(dac_out * k) > last
+if vecmax(dac_out * k) gt last
   let last = vecmax(dac_out * k)
 end
 * a current still outside its band at the last point never settled

@@ -31,15 +31,15 @@ x5 vdd 0 0 0 0 ref ref ref inp5 testmux
 i5 0 inp5 1u
 
 * MUX, TEST PATH
-* RST high turns the replica path off and WIN_E high holds the test path on.
+* RST high arms the select and WIN_E high holds the test path on.
 x6 vdd 0 hi hi hi ref ref ref inp6 testmux
 i6 0 inp6 1u
 
 * MUX, REPLICA PATH
 * With RST and WIN_E low the select latch holds, so the operating point is steered to the replica state.
 x7 vdd 0 hi 0 0 ref ref ref inp7 testmux
-i7 0 inp7 1u
 .nodeset v(x7.armed)=0 v(x7.armed_b)={vdd}
+i7 0 inp7 1u
 
 .control
 op
@@ -61,5 +61,14 @@ echo "ron_vdet_ohm = $&ron_vdet"
 echo "ron_vtest_ohm = $&ron_vtest"
 echo "ron_vrep_ohm = $&ron_vrep"
 echo "replica_selected = $&replica_selected"
+
+* LARGEST WINDOW, DUMP OR RESET SWITCH
+let ron_max = ron_early
+foreach other ron_late ron_dump ron_rst_e ron_rst_l
+  if $other gt ron_max
+    let ron_max = $other
+  end
+end
+echo "ron_max_ohm = $&ron_max"
 .endc
 .end

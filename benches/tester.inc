@@ -1,31 +1,39 @@
 * PARAMETERS
 * A deck sets its own values with .param lines after the include, or with alterparam.
-.param code=32 vtest=0 test_en=0 level=0 pulses=0 amp=1m
+.param code=32 vtest=0 test_en=0 level=0 level_late=0 pulses=0 amp=1m strobe_en=1
 .param vref=1.2
 .param fwhm=537p
 .param sigma={fwhm/2.35482}
 
-* The ideal edges lead by the buffer delay at tt (buf_2 into the slice's
-* inputs), so the buffered edges fall on the frame times of the timing table.
-.param drive_delay=80p
+* Each channel is deskewed as a tester does: its ideal edges lead by the
+* buffer delay that each rising and falling edge shows at tt with the slice's
+* pin loads, so the buffered edges fall on the frame times of the timing table.
+.param win_e_rise=148p win_e_fall=134p win_l_rise=91p win_l_fall=107p
+.param strobe_rise=80p strobe_fall=104p rst_rise=126p rst_fall=124p
 .param edge=50p
 .param period=10n
+
+* ACCURACY
+* The integrator difference is read to tens of microvolts on 1.2 V nodes, which the
+* default reltol of 1e-3 does not resolve.
+.options reltol=3e-5
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vdrive vdrive 0 {vdd}
 
 * FRAME CLOCKS
-Vwin_e_in win_e_in 0 PULSE(0 {vdd} {4.0n-edge/2-drive_delay} {edge} {edge} {1.0n-edge} {period})
-Vwin_l_in win_l_in 0 PULSE(0 {vdd} {5.1n-edge/2-drive_delay} {edge} {edge} {1.0n-edge} {period})
-Vstrobe_in strobe_in 0 PULSE(0 {vdd} {6.2n-edge/2-drive_delay} {edge} {edge} {3.0n-edge} {period})
-Vrst_in rst_in 0 PULSE({vdd} 0 {3.5n-edge/2-drive_delay} {edge} {edge} {6.0n-edge} {period})
+Vwin_e_in win_e_in 0 PULSE(0 {vdd} {4.0n-win_e_rise-edge/2} {edge} {edge} {1.0n-win_e_fall+win_e_rise-edge} {period})
+Vwin_l_in win_l_in 0 PULSE(0 {vdd} {5.1n-win_l_rise-edge/2} {edge} {edge} {1.0n-win_l_fall+win_l_rise-edge} {period})
+Vstrobe_in strobe_in 0 PULSE(0 {vdd*strobe_en} {6.2n-strobe_rise-edge/2} {edge} {edge} {3.0n-strobe_fall+strobe_rise-edge} {period})
+Vrst_in rst_in 0 PULSE({vdd} 0 {3.5n-rst_fall-edge/2} {edge} {edge} {6.0n-rst_rise+rst_fall-edge} {period})
 xbuf_win_e win_e_in 0 0 vdrive vdrive win_e sky130_fd_sc_hd__buf_2
 xbuf_win_l win_l_in 0 0 vdrive vdrive win_l sky130_fd_sc_hd__buf_2
 xbuf_strobe strobe_in 0 0 vdrive vdrive strobe sky130_fd_sc_hd__buf_2
 xbuf_rst rst_in 0 0 vdrive vdrive rst sky130_fd_sc_hd__buf_2
 
 * MODE AND TRIM PINS
+* Static pins from the tester through its 1 kohm output resistance
 Vtest_en_in test_en_in 0 {vdd*test_en}
 Vtrim0_in trim0_in 0 {vdd*(code-2*floor(code/2))}
 Vtrim1_in trim1_in 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -33,13 +41,13 @@ Vtrim2_in trim2_in 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vtrim3_in trim3_in 0 {vdd*(floor(code/8)-2*floor(code/16))}
 Vtrim4_in trim4_in 0 {vdd*(floor(code/16)-2*floor(code/32))}
 Vtrim5_in trim5_in 0 {vdd*(floor(code/32)-2*floor(code/64))}
-xbuf_test_en test_en_in 0 0 vdrive vdrive test_en sky130_fd_sc_hd__buf_2
-xbuf_trim0 trim0_in 0 0 vdrive vdrive trim0 sky130_fd_sc_hd__buf_2
-xbuf_trim1 trim1_in 0 0 vdrive vdrive trim1 sky130_fd_sc_hd__buf_2
-xbuf_trim2 trim2_in 0 0 vdrive vdrive trim2 sky130_fd_sc_hd__buf_2
-xbuf_trim3 trim3_in 0 0 vdrive vdrive trim3 sky130_fd_sc_hd__buf_2
-xbuf_trim4 trim4_in 0 0 vdrive vdrive trim4 sky130_fd_sc_hd__buf_2
-xbuf_trim5 trim5_in 0 0 vdrive vdrive trim5 sky130_fd_sc_hd__buf_2
+Rtest_en test_en_in test_en 1k
+Rtrim0 trim0_in trim0 1k
+Rtrim1 trim1_in trim1 1k
+Rtrim2 trim2_in trim2 1k
+Rtrim3 trim3_in trim3 1k
+Rtrim4 trim4_in trim4 1k
+Rtrim5 trim5_in trim5 1k
 
 * REPLICA, RESET AND TEST LEVELS
 Vrep_src vrep_src 0 {vref}
@@ -53,13 +61,11 @@ Rtest vtest_src vtest 1k
 Ctest vtest 0 1p
 
 * DETECTOR MODEL
-* The level is gated by a buffered window from 1 ns before the frame to the
-* middle of the dump gap, so it covers the early window at every corner and
-* changes only while the transconductor output is dumped. Its buffer drives
-* less than the window buffers do, so its fall is placed 25 ps early.
-Vlevel_in level_in 0 PULSE(0 {vdd} {3.0n-edge/2-drive_delay} {edge} {edge} {2.025n-edge} {period})
-xbuf_level level_in 0 0 vdrive vdrive level_win sky130_fd_sc_hd__buf_2
-Clevel level_win 0 10f
+* A level rides on VDET from 1 ns before the frame to the middle of the dump
+* gap (level) or from there to 3 ns (level_late), so it covers its whole
+* window and changes only while the transconductor output is dumped.
+Vlevel_win level_win 0 PULSE(0 {vdd} {3.0n-edge/2} {edge} {edge} {2.1n-edge} {period})
+Vlate_win late_win 0 PULSE(0 {vdd} {5.1n-edge/2} {edge} {edge} {1.9n-edge} {period})
 
 * PRBS7 (x^7 + x^6 + 1, seed all ones), one bit per frame from frame 0, one period
 Vpattern pattern 0 PWL(0 0 60n 0 60.02n 1 70n 1 70.02n 0 120n 0 120.02n 1 140n 1 140.02n 0
@@ -79,7 +85,7 @@ Vpattern pattern 0 PWL(0 0 60n 0 60.02n 1 70n 1 70.02n 0 120n 0 120.02n 1 140n 1
 
 * The pulse time is taken within a 10 ns cycle that starts at frame time 6.0 ns,
 * where the pulses are nil, so the floor() wrap causes no step.
-Bdet vdet_src 0 V = {vref} + {level}*v(level_win)/{vdd}
+Bdet vdet_src 0 V = {vref} + {level}*v(level_win)/{vdd} + {level_late}*v(late_win)/{vdd}
 + + {pulses*amp}*exp(-0.5*((time - {period}*floor(time/{period}) - 4.55n - 1n*v(pattern))/{sigma})^2)
 Rdet vdet_src vdet 100
 Cdet vdet 0 100f

@@ -135,15 +135,15 @@ C {devices/lab_pin.sym} 600 460 0 0 {name=l26 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 640 460 0 0 {name=l27 sig_type=std_logic lab=VSS}
 T {half unit, VPC branch} 680 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 460 0 0 {name=M7
-W=6
-L=1
+W=0.6
+L=0.35
 nf=1
 mult=1
-ad=1.74
-as=1.74
-pd=12.58
-ps=12.58
-nrd=0.04833 nrs=0.04833
+ad=0.174
+as=0.174
+pd=1.78
+ps=1.78
+nrd=0.483333 nrs=0.483333
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -152,17 +152,17 @@ C {devices/lab_pin.sym} 1060 430 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 490 0 0 {name=l29 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1020 460 0 0 {name=l30 sig_type=std_logic lab=VPC}
 C {devices/lab_pin.sym} 1060 460 0 0 {name=l31 sig_type=std_logic lab=VDD}
-T {replica of the OTA mirror device at the branch current} 1100 500 0 0 0.2 0.2 {}
+T {replica of the OTA mirror device, same L and current density} 1100 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 460 0 0 {name=M21
 W=0.42
-L=1.4
+L=0.7
 nf=1
 mult=1
 ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42
-nrd=0.6905 nrs=0.6905
+nrd=0.690476 nrs=0.690476
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 1480 430 0 0 {name=l32 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1480 490 0 0 {name=l33 sig_type=std_logic lab=VPC}
 C {devices/lab_pin.sym} 1440 460 0 0 {name=l34 sig_type=std_logic lab=VPC}
 C {devices/lab_pin.sym} 1480 460 0 0 {name=l35 sig_type=std_logic lab=VDD}
-T {narrow replica of the OTA cascode, sets the mirror Vds} 1520 500 0 0 0.2 0.2 {}
+T {narrow cascode, pushes M7 into triode so VPC sits 0.9 V below VDD at tt} 1520 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 460 0 0 {name=M8
 W=4
 L=1

@@ -601,7 +601,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 1370 0 0 {name=l_MPCB_120_1370 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 80 1400 0 0 {name=l_MPCB_80_1400 sig_type=std_logic lab=STROBE}
+C {devices/lab_pin.sym} 80 1400 0 0 {name=l_MPCB_80_1400 sig_type=std_logic lab=clk_d}
 C {devices/lab_pin.sym} 120 1430 0 0 {name=l_MPCB_120_1430 sig_type=std_logic lab=clk_b}
 C {devices/lab_pin.sym} 120 1400 0 0 {name=l_MPCB_120_1400 sig_type=std_logic lab=VDD}
 T {strobe buffer, one small load on the pin} 140 1440 0 0 0.2 0.2 {}
@@ -620,7 +620,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 1470 0 0 {name=l_MNCB_120_1470 sig_type=std_logic lab=clk_b}
-C {devices/lab_pin.sym} 80 1500 0 0 {name=l_MNCB_80_1500 sig_type=std_logic lab=STROBE}
+C {devices/lab_pin.sym} 80 1500 0 0 {name=l_MNCB_80_1500 sig_type=std_logic lab=clk_d}
 C {devices/lab_pin.sym} 120 1530 0 0 {name=l_MNCB_120_1530 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 1500 0 0 {name=l_MNCB_120_1500 sig_type=std_logic lab=VSS}
 T {strobe buffer} 140 1540 0 0 0.2 0.2 {}
@@ -662,3 +662,155 @@ C {devices/lab_pin.sym} 500 1500 0 0 {name=l_MNCK_500_1500 sig_type=std_logic la
 C {devices/lab_pin.sym} 540 1530 0 0 {name=l_MNCK_540_1530 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 1500 0 0 {name=l_MNCK_540_1500 sig_type=std_logic lab=VSS}
 T {strobe buffer} 560 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1400 0 0 {name=MPCD1
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 1370 0 0 {name=l_MPCD1_960_1370 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 1400 0 0 {name=l_MPCD1_920_1400 sig_type=std_logic lab=clk_e}
+C {devices/lab_pin.sym} 960 1430 0 0 {name=l_MPCD1_960_1430 sig_type=std_logic lab=clk_i}
+C {devices/lab_pin.sym} 960 1400 0 0 {name=l_MPCD1_960_1400 sig_type=std_logic lab=VDD}
+T {strobe delay, tail turns on after the delayed late window closes} 980 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 1500 0 0 {name=MNCD1
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 1470 0 0 {name=l_MNCD1_960_1470 sig_type=std_logic lab=clk_i}
+C {devices/lab_pin.sym} 920 1500 0 0 {name=l_MNCD1_920_1500 sig_type=std_logic lab=clk_e}
+C {devices/lab_pin.sym} 960 1530 0 0 {name=l_MNCD1_960_1530 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 960 1500 0 0 {name=l_MNCD1_960_1500 sig_type=std_logic lab=VSS}
+T {strobe delay} 980 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1400 0 0 {name=MPCD2
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 1370 0 0 {name=l_MPCD2_1380_1370 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1340 1400 0 0 {name=l_MPCD2_1340_1400 sig_type=std_logic lab=clk_i}
+C {devices/lab_pin.sym} 1380 1430 0 0 {name=l_MPCD2_1380_1430 sig_type=std_logic lab=clk_d}
+C {devices/lab_pin.sym} 1380 1400 0 0 {name=l_MPCD2_1380_1400 sig_type=std_logic lab=VDD}
+T {strobe delay} 1400 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1500 0 0 {name=MNCD2
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 1470 0 0 {name=l_MNCD2_1380_1470 sig_type=std_logic lab=clk_d}
+C {devices/lab_pin.sym} 1340 1500 0 0 {name=l_MNCD2_1340_1500 sig_type=std_logic lab=clk_i}
+C {devices/lab_pin.sym} 1380 1530 0 0 {name=l_MNCD2_1380_1530 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1380 1500 0 0 {name=l_MNCD2_1380_1500 sig_type=std_logic lab=VSS}
+T {strobe delay} 1400 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 1400 0 0 {name=MPCD3
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 1370 0 0 {name=l_MPCD3_1800_1370 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1760 1400 0 0 {name=l_MPCD3_1760_1400 sig_type=std_logic lab=STROBE}
+C {devices/lab_pin.sym} 1800 1430 0 0 {name=l_MPCD3_1800_1430 sig_type=std_logic lab=clk_h}
+C {devices/lab_pin.sym} 1800 1400 0 0 {name=l_MPCD3_1800_1400 sig_type=std_logic lab=VDD}
+T {strobe delay, first of four stages} 1820 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 1500 0 0 {name=MNCD3
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 1470 0 0 {name=l_MNCD3_1800_1470 sig_type=std_logic lab=clk_h}
+C {devices/lab_pin.sym} 1760 1500 0 0 {name=l_MNCD3_1760_1500 sig_type=std_logic lab=STROBE}
+C {devices/lab_pin.sym} 1800 1530 0 0 {name=l_MNCD3_1800_1530 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 1500 0 0 {name=l_MNCD3_1800_1500 sig_type=std_logic lab=VSS}
+T {strobe delay} 1820 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1400 0 0 {name=MPCD4
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1370 0 0 {name=l_MPCD4_2220_1370 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2180 1400 0 0 {name=l_MPCD4_2180_1400 sig_type=std_logic lab=clk_h}
+C {devices/lab_pin.sym} 2220 1430 0 0 {name=l_MPCD4_2220_1430 sig_type=std_logic lab=clk_e}
+C {devices/lab_pin.sym} 2220 1400 0 0 {name=l_MPCD4_2220_1400 sig_type=std_logic lab=VDD}
+T {strobe delay} 2240 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1500 0 0 {name=MNCD4
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1470 0 0 {name=l_MNCD4_2220_1470 sig_type=std_logic lab=clk_e}
+C {devices/lab_pin.sym} 2180 1500 0 0 {name=l_MNCD4_2180_1500 sig_type=std_logic lab=clk_h}
+C {devices/lab_pin.sym} 2220 1530 0 0 {name=l_MNCD4_2220_1530 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 1500 0 0 {name=l_MNCD4_2220_1500 sig_type=std_logic lab=VSS}
+T {strobe delay} 2240 1540 0 0 0.2 0.2 {}

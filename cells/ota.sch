@@ -13,53 +13,53 @@ C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=VBN}
 C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=VPC}
 C {devices/iopin.sym} -200 280 0 0 {name=p8 lab=VCN}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M1
-W=80
-L=0.25
+W=64
+L=0.18
 nf=8
 mult=1
-ad=11.6
-as=14.5
-pd=82.32
-ps=102.9
-nrd=0.003625 nrs=0.003625
+ad=9.28
+as=11.6
+pd=66.32
+ps=82.9
+nrd=0.00453125 nrs=0.00453125
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l2 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l3 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l3 sig_type=std_logic lab=INM}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {pair, weak inversion for gm/Id near 23} 260 240 0 0 0.2 0.2 {}
+T {pair on INM, near weak inversion for 1 mS at 50 uA, short for a small drain; its drain reaches O, so current flows into O when INP is above INM} 260 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=M2
-W=80
-L=0.25
+W=64
+L=0.18
 nf=8
 mult=1
-ad=11.6
-as=14.5
-pd=82.32
-ps=102.9
-nrd=0.003625 nrs=0.003625
+ad=9.28
+as=11.6
+pd=66.32
+ps=82.9
+nrd=0.00453125 nrs=0.00453125
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 170 0 0 {name=l5 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 640 230 0 0 {name=l6 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 600 200 0 0 {name=l7 sig_type=std_logic lab=INM}
+C {devices/lab_pin.sym} 600 200 0 0 {name=l7 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 640 200 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {pair, matched to M1} 680 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=M3
-W=6
-L=0.5
+W=12
+L=0.25
 nf=2
 mult=1
-ad=0.87
-as=1.74
-pd=6.58
-ps=13.16
-nrd=0.04833 nrs=0.04833
+ad=1.74
+as=3.48
+pd=12.58
+ps=25.16
+nrd=0.0241667 nrs=0.0241667
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -68,17 +68,17 @@ C {devices/lab_pin.sym} 1060 170 0 0 {name=l9 sig_type=std_logic lab=O}
 C {devices/lab_pin.sym} 1060 230 0 0 {name=l10 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l11 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {cascode, keeps the pair drain off o, two fingers for a small drain} 1100 240 0 0 0.2 0.2 {}
+T {cascode, keeps the pair drain off o; 0.6 mS against 60 fF on d1, L 0.25 keeps the NMOS side near 600 kohm} 1100 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 200 0 0 {name=M4
-W=6
-L=0.5
+W=12
+L=0.25
 nf=2
 mult=1
-ad=0.87
-as=1.74
-pd=6.58
-ps=13.16
-nrd=0.04833 nrs=0.04833
+ad=1.74
+as=3.48
+pd=12.58
+ps=25.16
+nrd=0.0241667 nrs=0.0241667
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -89,15 +89,15 @@ C {devices/lab_pin.sym} 1440 200 0 0 {name=l15 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {cascode, matched to M3} 1520 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 200 0 0 {name=M5
-W=120
-L=1
-nf=8
+W=12
+L=0.35
+nf=2
 mult=1
-ad=17.4
-as=21.75
-pd=122.3
-ps=152.9
-nrd=0.002417 nrs=0.002417
+ad=1.74
+as=3.48
+pd=12.58
+ps=25.16
+nrd=0.0241667 nrs=0.0241667
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -106,17 +106,17 @@ C {devices/lab_pin.sym} 1900 170 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1900 230 0 0 {name=l18 sig_type=std_logic lab=p5}
 C {devices/lab_pin.sym} 1860 200 0 0 {name=l19 sig_type=std_logic lab=mi}
 C {devices/lab_pin.sym} 1900 200 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {mirror, LVT for headroom of mi at ss_cold} 1940 240 0 0 0.2 0.2 {}
+T {mirror, LVT at minimum L; the gate node mi settles in about 0.1 ns, L 1 um took 1.3 ns} 1940 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 460 0 0 {name=M6
-W=120
-L=1
-nf=8
+W=12
+L=0.35
+nf=2
 mult=1
-ad=17.4
-as=21.75
-pd=122.3
-ps=152.9
-nrd=0.002417 nrs=0.002417
+ad=1.74
+as=3.48
+pd=12.58
+ps=25.16
+nrd=0.0241667 nrs=0.0241667
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -127,15 +127,15 @@ C {devices/lab_pin.sym} 180 460 0 0 {name=l23 sig_type=std_logic lab=mi}
 C {devices/lab_pin.sym} 220 460 0 0 {name=l24 sig_type=std_logic lab=VDD}
 T {mirror output, matched to M5} 260 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 460 0 0 {name=M7
-W=24
-L=0.7
+W=28
+L=0.6
 nf=4
 mult=1
-ad=3.48
-as=5.22
-pd=25.16
-ps=37.74
-nrd=0.01208 nrs=0.01208
+ad=4.06
+as=6.09
+pd=29.16
+ps=43.74
+nrd=0.0103571 nrs=0.0103571
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -144,17 +144,17 @@ C {devices/lab_pin.sym} 640 430 0 0 {name=l25 sig_type=std_logic lab=p5}
 C {devices/lab_pin.sym} 640 490 0 0 {name=l26 sig_type=std_logic lab=mi}
 C {devices/lab_pin.sym} 600 460 0 0 {name=l27 sig_type=std_logic lab=VPC}
 C {devices/lab_pin.sym} 640 460 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {wide-swing cascode, mirror gate taken at its drain} 680 500 0 0 0.2 0.2 {}
+T {wide-swing cascode, mirror gate taken at its drain, matched to M8} 680 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 460 0 0 {name=M8
-W=24
-L=0.7
+W=28
+L=0.6
 nf=4
 mult=1
-ad=3.48
-as=5.22
-pd=25.16
-ps=37.74
-nrd=0.01208 nrs=0.01208
+ad=4.06
+as=6.09
+pd=29.16
+ps=43.74
+nrd=0.0103571 nrs=0.0103571
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 1060 430 0 0 {name=l29 sig_type=std_logic lab=p6}
 C {devices/lab_pin.sym} 1060 490 0 0 {name=l30 sig_type=std_logic lab=O}
 C {devices/lab_pin.sym} 1020 460 0 0 {name=l31 sig_type=std_logic lab=VPC}
 C {devices/lab_pin.sym} 1060 460 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {output cascode, two fingers for a small drain on o} 1100 500 0 0 0.2 0.2 {}
+T {output cascode, L 0.6 lifts the gain above 200 at tt, W keeps its Vdsat near 0.1 V} 1100 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 460 0 0 {name=M9
 W=0.42
 L=2
@@ -226,3 +226,11 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1040 690 0 0 {name=l45 sig_type=std_logic lab=mi}
 C {devices/lab_pin.sym} 1040 750 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {mirror gate line} 1070 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 720 0 0 {name=CVCN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 690 0 0 {name=l47 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 1460 750 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {holds VCN against the kick from o through the cascode overlap; the replica diode alone is tens of kohm and took 1 ns to recover} 1490 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 720 0 0 {name=CVPC model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 690 0 0 {name=l49 sig_type=std_logic lab=VPC}
+C {devices/lab_pin.sym} 1880 750 0 0 {name=l50 sig_type=std_logic lab=VDD}
+T {holds VPC to VDD against the same kick} 1910 760 0 0 0.2 0.2 {}

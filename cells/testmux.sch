@@ -73,13 +73,13 @@ C {devices/lab_pin.sym} 960 -800 2 0 {name=l12 sig_type=std_logic lab=VSS}
 T {test level TG} 880 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -800 0 0 {name=MPT
 L=0.35
-W=10
+W=8
 nf=2
 mult=1
-ad=1.45
-as=2.9
-pd=10.58
-ps=21.16
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
 nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -111,13 +111,13 @@ C {devices/lab_pin.sym} 1800 -800 2 0 {name=l20 sig_type=std_logic lab=VSS}
 T {replica level TG} 1720 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -800 0 0 {name=MPR
 L=0.35
-W=10
+W=8
 nf=2
 mult=1
-ad=1.45
-as=2.9
-pd=10.58
-ps=21.16
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
 nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -323,10 +323,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 1370 0 0 {name=l_MPA0_120_1370 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 80 1400 0 0 {name=l_MPA0_80_1400 sig_type=std_logic lab=WIN_E}
+C {devices/lab_pin.sym} 80 1400 0 0 {name=l_MPA0_80_1400 sig_type=std_logic lab=we_6}
 C {devices/lab_pin.sym} 120 1430 0 0 {name=l_MPA0_120_1430 sig_type=std_logic lab=a_s}
 C {devices/lab_pin.sym} 120 1400 0 0 {name=l_MPA0_120_1400 sig_type=std_logic lab=VDD}
-T {armed from the rise of RST to the rise of WIN_E} 140 1440 0 0 0.2 0.2 {}
+T {armed from the rise of RST until the delayed WIN_E, after the OAI sees it} 140 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1400 0 0 {name=MPA1
 L=0.15
 W=2
@@ -361,7 +361,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 1470 0 0 {name=l_MNA0_120_1470 sig_type=std_logic lab=armed}
-C {devices/lab_pin.sym} 80 1500 0 0 {name=l_MNA0_80_1500 sig_type=std_logic lab=WIN_E}
+C {devices/lab_pin.sym} 80 1500 0 0 {name=l_MNA0_80_1500 sig_type=std_logic lab=we_6}
 C {devices/lab_pin.sym} 120 1530 0 0 {name=l_MNA0_120_1530 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 1500 0 0 {name=l_MNA0_120_1500 sig_type=std_logic lab=VSS}
 T {NOR latch} 140 1540 0 0 0.2 0.2 {}
@@ -478,7 +478,7 @@ C {devices/lab_pin.sym} 120 1670 0 0 {name=l_MPPT0_120_1670 sig_type=std_logic l
 C {devices/lab_pin.sym} 80 1700 0 0 {name=l_MPPT0_80_1700 sig_type=std_logic lab=te}
 C {devices/lab_pin.sym} 120 1730 0 0 {name=l_MPPT0_120_1730 sig_type=std_logic lab=p_t}
 C {devices/lab_pin.sym} 120 1700 0 0 {name=l_MPPT0_120_1700 sig_type=std_logic lab=VDD}
-T {VTEST off one stage after WIN_E falls, in the dump gap} 140 1740 0 0 0.2 0.2 {}
+T {VTEST off one stage after VREP is on} 140 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1700 0 0 {name=MPPT1
 L=0.15
 W=6
@@ -497,7 +497,7 @@ C {devices/lab_pin.sym} 540 1670 0 0 {name=l_MPPT1_540_1670 sig_type=std_logic l
 C {devices/lab_pin.sym} 500 1700 0 0 {name=l_MPPT1_500_1700 sig_type=std_logic lab=armed}
 C {devices/lab_pin.sym} 540 1730 0 0 {name=l_MPPT1_540_1730 sig_type=std_logic lab=pt_p}
 C {devices/lab_pin.sym} 540 1700 0 0 {name=l_MPPT1_540_1700 sig_type=std_logic lab=VDD}
-T {OAI21, series pair sized for the 10 um TG gate} 560 1740 0 0 0.2 0.2 {}
+T {OAI21, series pair sized for the 8 um TG gate} 560 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 1700 0 0 {name=MPPT2
 L=0.15
 W=6
@@ -513,7 +513,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 960 1670 0 0 {name=l_MPPT2_960_1670 sig_type=std_logic lab=pt_p}
-C {devices/lab_pin.sym} 920 1700 0 0 {name=l_MPPT2_920_1700 sig_type=std_logic lab=WIN_E}
+C {devices/lab_pin.sym} 920 1700 0 0 {name=l_MPPT2_920_1700 sig_type=std_logic lab=we_6}
 C {devices/lab_pin.sym} 960 1730 0 0 {name=l_MPPT2_960_1730 sig_type=std_logic lab=p_t}
 C {devices/lab_pin.sym} 960 1700 0 0 {name=l_MPPT2_960_1700 sig_type=std_logic lab=VDD}
 T {OAI21} 980 1740 0 0 0.2 0.2 {}
@@ -570,49 +570,296 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 960 1770 0 0 {name=l_MNPT2_960_1770 sig_type=std_logic lab=pt_n}
-C {devices/lab_pin.sym} 920 1800 0 0 {name=l_MNPT2_920_1800 sig_type=std_logic lab=WIN_E}
+C {devices/lab_pin.sym} 920 1800 0 0 {name=l_MNPT2_920_1800 sig_type=std_logic lab=we_6}
 C {devices/lab_pin.sym} 960 1830 0 0 {name=l_MNPT2_960_1830 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 1800 0 0 {name=l_MNPT2_960_1800 sig_type=std_logic lab=VSS}
 T {OAI21} 980 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 1700 0 0 {name=MPPR0
+C {sky130_fd_pr/pfet_01v8.sym} 100 2000 0 0 {name=MPD1
 L=0.15
-W=3
+W=1.3
 nf=1
 mult=1
-ad=0.87
-as=0.87
-pd=6.58
-ps=6.58
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 1670 0 0 {name=l_MPPR0_1380_1670 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1340 1700 0 0 {name=l_MPPR0_1340_1700 sig_type=std_logic lab=te}
-C {devices/lab_pin.sym} 1380 1730 0 0 {name=l_MPPR0_1380_1730 sig_type=std_logic lab=p_r}
-C {devices/lab_pin.sym} 1380 1700 0 0 {name=l_MPPR0_1380_1700 sig_type=std_logic lab=VDD}
-T {VREP on once VTEST is off, test mode only} 1400 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 1700 0 0 {name=MPPR1
+C {devices/lab_pin.sym} 120 1970 0 0 {name=l_MPD1_120_1970 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 80 2000 0 0 {name=l_MPD1_80_2000 sig_type=std_logic lab=WIN_E}
+C {devices/lab_pin.sym} 120 2030 0 0 {name=l_MPD1_120_2030 sig_type=std_logic lab=we_h}
+C {devices/lab_pin.sym} 120 2000 0 0 {name=l_MPD1_120_2000 sig_type=std_logic lab=VDD}
+T {same four-stage delay as the window switches, so the changeover falls in their gap} 140 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2100 0 0 {name=MND1
 L=0.15
-W=3
+W=0.65
 nf=1
 mult=1
-ad=0.87
-as=0.87
-pd=6.58
-ps=6.58
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 2070 0 0 {name=l_MND1_120_2070 sig_type=std_logic lab=we_h}
+C {devices/lab_pin.sym} 80 2100 0 0 {name=l_MND1_80_2100 sig_type=std_logic lab=WIN_E}
+C {devices/lab_pin.sym} 120 2130 0 0 {name=l_MND1_120_2130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 2100 0 0 {name=l_MND1_120_2100 sig_type=std_logic lab=VSS}
+T {delay} 140 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2000 0 0 {name=MPD2
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1800 1670 0 0 {name=l_MPPR1_1800_1670 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1760 1700 0 0 {name=l_MPPR1_1760_1700 sig_type=std_logic lab=p_t}
-C {devices/lab_pin.sym} 1800 1730 0 0 {name=l_MPPR1_1800_1730 sig_type=std_logic lab=p_r}
-C {devices/lab_pin.sym} 1800 1700 0 0 {name=l_MPPR1_1800_1700 sig_type=std_logic lab=VDD}
-T {NAND} 1820 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1800 0 0 {name=MNPR0
+C {devices/lab_pin.sym} 540 1970 0 0 {name=l_MPD2_540_1970 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 500 2000 0 0 {name=l_MPD2_500_2000 sig_type=std_logic lab=we_h}
+C {devices/lab_pin.sym} 540 2030 0 0 {name=l_MPD2_540_2030 sig_type=std_logic lab=we_e}
+C {devices/lab_pin.sym} 540 2000 0 0 {name=l_MPD2_540_2000 sig_type=std_logic lab=VDD}
+T {delay} 560 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2100 0 0 {name=MND2
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 2070 0 0 {name=l_MND2_540_2070 sig_type=std_logic lab=we_e}
+C {devices/lab_pin.sym} 500 2100 0 0 {name=l_MND2_500_2100 sig_type=std_logic lab=we_h}
+C {devices/lab_pin.sym} 540 2130 0 0 {name=l_MND2_540_2130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 540 2100 0 0 {name=l_MND2_540_2100 sig_type=std_logic lab=VSS}
+T {delay} 560 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 2000 0 0 {name=MPD3
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 1970 0 0 {name=l_MPD3_960_1970 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 2000 0 0 {name=l_MPD3_920_2000 sig_type=std_logic lab=we_e}
+C {devices/lab_pin.sym} 960 2030 0 0 {name=l_MPD3_960_2030 sig_type=std_logic lab=we_i}
+C {devices/lab_pin.sym} 960 2000 0 0 {name=l_MPD3_960_2000 sig_type=std_logic lab=VDD}
+T {delay} 980 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 2100 0 0 {name=MND3
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 2070 0 0 {name=l_MND3_960_2070 sig_type=std_logic lab=we_i}
+C {devices/lab_pin.sym} 920 2100 0 0 {name=l_MND3_920_2100 sig_type=std_logic lab=we_e}
+C {devices/lab_pin.sym} 960 2130 0 0 {name=l_MND3_960_2130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 960 2100 0 0 {name=l_MND3_960_2100 sig_type=std_logic lab=VSS}
+T {delay} 980 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 2000 0 0 {name=MPD4
+L=0.15
+W=2
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 1970 0 0 {name=l_MPD4_1380_1970 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1340 2000 0 0 {name=l_MPD4_1340_2000 sig_type=std_logic lab=we_i}
+C {devices/lab_pin.sym} 1380 2030 0 0 {name=l_MPD4_1380_2030 sig_type=std_logic lab=we_d}
+C {devices/lab_pin.sym} 1380 2000 0 0 {name=l_MPD4_1380_2000 sig_type=std_logic lab=VDD}
+T {delay, drives the latch and the OAI} 1400 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 2100 0 0 {name=MND4
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 2070 0 0 {name=l_MND4_1380_2070 sig_type=std_logic lab=we_d}
+C {devices/lab_pin.sym} 1340 2100 0 0 {name=l_MND4_1340_2100 sig_type=std_logic lab=we_i}
+C {devices/lab_pin.sym} 1380 2130 0 0 {name=l_MND4_1380_2130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1380 2100 0 0 {name=l_MND4_1380_2100 sig_type=std_logic lab=VSS}
+T {delay} 1400 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 2000 0 0 {name=MPD5
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 1970 0 0 {name=l_MPD5_1800_1970 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1760 2000 0 0 {name=l_MPD5_1760_2000 sig_type=std_logic lab=we_d}
+C {devices/lab_pin.sym} 1800 2030 0 0 {name=l_MPD5_1800_2030 sig_type=std_logic lab=we_5}
+C {devices/lab_pin.sym} 1800 2000 0 0 {name=l_MPD5_1800_2000 sig_type=std_logic lab=VDD}
+T {delay, VREP on one stage after the early window closes} 1820 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 2100 0 0 {name=MND5
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 2070 0 0 {name=l_MND5_1800_2070 sig_type=std_logic lab=we_5}
+C {devices/lab_pin.sym} 1760 2100 0 0 {name=l_MND5_1760_2100 sig_type=std_logic lab=we_d}
+C {devices/lab_pin.sym} 1800 2130 0 0 {name=l_MND5_1800_2130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 2100 0 0 {name=l_MND5_1800_2100 sig_type=std_logic lab=VSS}
+T {delay} 1820 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 2000 0 0 {name=MPD6
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1970 0 0 {name=l_MPD6_2220_1970 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2180 2000 0 0 {name=l_MPD6_2180_2000 sig_type=std_logic lab=we_5}
+C {devices/lab_pin.sym} 2220 2030 0 0 {name=l_MPD6_2220_2030 sig_type=std_logic lab=we_6}
+C {devices/lab_pin.sym} 2220 2000 0 0 {name=l_MPD6_2220_2000 sig_type=std_logic lab=VDD}
+T {delay, VTEST off one stage after VREP is on} 2240 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 2100 0 0 {name=MND6
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 2070 0 0 {name=l_MND6_2220_2070 sig_type=std_logic lab=we_6}
+C {devices/lab_pin.sym} 2180 2100 0 0 {name=l_MND6_2180_2100 sig_type=std_logic lab=we_5}
+C {devices/lab_pin.sym} 2220 2130 0 0 {name=l_MND6_2220_2130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 2100 0 0 {name=l_MND6_2220_2100 sig_type=std_logic lab=VSS}
+T {delay} 2240 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2300 0 0 {name=MPPR0
+L=0.15
+W=2
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 2270 0 0 {name=l_MPPR0_120_2270 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 80 2300 0 0 {name=l_MPPR0_80_2300 sig_type=std_logic lab=te}
+C {devices/lab_pin.sym} 120 2330 0 0 {name=l_MPPR0_120_2330 sig_type=std_logic lab=p_r}
+C {devices/lab_pin.sym} 120 2300 0 0 {name=l_MPPR0_120_2300 sig_type=std_logic lab=VDD}
+T {VREP on while armed is low and the delayed early window is over} 140 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2300 0 0 {name=MPPR1
+L=0.15
+W=2
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 2270 0 0 {name=l_MPPR1_540_2270 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 500 2300 0 0 {name=l_MPPR1_500_2300 sig_type=std_logic lab=armed_b}
+C {devices/lab_pin.sym} 540 2330 0 0 {name=l_MPPR1_540_2330 sig_type=std_logic lab=p_r}
+C {devices/lab_pin.sym} 540 2300 0 0 {name=l_MPPR1_540_2300 sig_type=std_logic lab=VDD}
+T {NAND3} 560 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 2300 0 0 {name=MPPR2
+L=0.15
+W=2
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 2270 0 0 {name=l_MPPR2_960_2270 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 2300 0 0 {name=l_MPPR2_920_2300 sig_type=std_logic lab=we_5}
+C {devices/lab_pin.sym} 960 2330 0 0 {name=l_MPPR2_960_2330 sig_type=std_logic lab=p_r}
+C {devices/lab_pin.sym} 960 2300 0 0 {name=l_MPPR2_960_2300 sig_type=std_logic lab=VDD}
+T {NAND3} 980 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2400 0 0 {name=MNPR0
 L=0.15
 W=3
 nf=1
@@ -626,12 +873,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 1770 0 0 {name=l_MNPR0_1380_1770 sig_type=std_logic lab=p_r}
-C {devices/lab_pin.sym} 1340 1800 0 0 {name=l_MNPR0_1340_1800 sig_type=std_logic lab=te}
-C {devices/lab_pin.sym} 1380 1830 0 0 {name=l_MNPR0_1380_1830 sig_type=std_logic lab=pr_s}
-C {devices/lab_pin.sym} 1380 1800 0 0 {name=l_MNPR0_1380_1800 sig_type=std_logic lab=VSS}
-T {NAND, series pair} 1400 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 1800 0 0 {name=MNPR1
+C {devices/lab_pin.sym} 120 2370 0 0 {name=l_MNPR0_120_2370 sig_type=std_logic lab=p_r}
+C {devices/lab_pin.sym} 80 2400 0 0 {name=l_MNPR0_80_2400 sig_type=std_logic lab=te}
+C {devices/lab_pin.sym} 120 2430 0 0 {name=l_MNPR0_120_2430 sig_type=std_logic lab=pr_s0}
+C {devices/lab_pin.sym} 120 2400 0 0 {name=l_MNPR0_120_2400 sig_type=std_logic lab=VSS}
+T {NAND3, series stack} 140 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2400 0 0 {name=MNPR1
 L=0.15
 W=3
 nf=1
@@ -645,8 +892,27 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1800 1770 0 0 {name=l_MNPR1_1800_1770 sig_type=std_logic lab=pr_s}
-C {devices/lab_pin.sym} 1760 1800 0 0 {name=l_MNPR1_1760_1800 sig_type=std_logic lab=p_t}
-C {devices/lab_pin.sym} 1800 1830 0 0 {name=l_MNPR1_1800_1830 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1800 1800 0 0 {name=l_MNPR1_1800_1800 sig_type=std_logic lab=VSS}
-T {NAND, series pair} 1820 1840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 540 2370 0 0 {name=l_MNPR1_540_2370 sig_type=std_logic lab=pr_s0}
+C {devices/lab_pin.sym} 500 2400 0 0 {name=l_MNPR1_500_2400 sig_type=std_logic lab=armed_b}
+C {devices/lab_pin.sym} 540 2430 0 0 {name=l_MNPR1_540_2430 sig_type=std_logic lab=pr_s1}
+C {devices/lab_pin.sym} 540 2400 0 0 {name=l_MNPR1_540_2400 sig_type=std_logic lab=VSS}
+T {NAND3, series stack} 560 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 2400 0 0 {name=MNPR2
+L=0.15
+W=3
+nf=1
+mult=1
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 2370 0 0 {name=l_MNPR2_960_2370 sig_type=std_logic lab=pr_s1}
+C {devices/lab_pin.sym} 920 2400 0 0 {name=l_MNPR2_920_2400 sig_type=std_logic lab=we_5}
+C {devices/lab_pin.sym} 960 2430 0 0 {name=l_MNPR2_960_2430 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 960 2400 0 0 {name=l_MNPR2_960_2400 sig_type=std_logic lab=VSS}
+T {NAND3, series stack} 980 2440 0 0 0.2 0.2 {}

@@ -39,9 +39,9 @@ W=10
 nf=2
 mult=1
 ad=1.45
-as=2.9
+as=1.45
 pd=10.58
-ps=21.16
+ps=10.58
 nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -77,9 +77,9 @@ W=10
 nf=2
 mult=1
 ad=1.45
-as=2.9
+as=1.45
 pd=10.58
-ps=21.16
+ps=10.58
 nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -473,7 +473,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 970 0 0 {name=l_MPPE_120_970 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 80 1000 0 0 {name=l_MPPE_80_1000 sig_type=std_logic lab=WIN_E}
+C {devices/lab_pin.sym} 80 1000 0 0 {name=l_MPPE_80_1000 sig_type=std_logic lab=we_d}
 C {devices/lab_pin.sym} 120 1030 0 0 {name=l_MPPE_120_1030 sig_type=std_logic lab=p_e}
 C {devices/lab_pin.sym} 120 1000 0 0 {name=l_MPPE_120_1000 sig_type=std_logic lab=VDD}
 T {early PMOS gate, strong pull-up turns the window off fast} 140 1040 0 0 0.2 0.2 {}
@@ -492,7 +492,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 1070 0 0 {name=l_MNPE_120_1070 sig_type=std_logic lab=p_e}
-C {devices/lab_pin.sym} 80 1100 0 0 {name=l_MNPE_80_1100 sig_type=std_logic lab=WIN_E}
+C {devices/lab_pin.sym} 80 1100 0 0 {name=l_MNPE_80_1100 sig_type=std_logic lab=we_d}
 C {devices/lab_pin.sym} 120 1130 0 0 {name=l_MNPE_120_1130 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 1100 0 0 {name=l_MNPE_120_1100 sig_type=std_logic lab=VSS}
 T {weak pull-down opens the window after the dump is off} 140 1140 0 0 0.2 0.2 {}
@@ -511,7 +511,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 970 0 0 {name=l_MPPL_540_970 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 1000 0 0 {name=l_MPPL_500_1000 sig_type=std_logic lab=WIN_L}
+C {devices/lab_pin.sym} 500 1000 0 0 {name=l_MPPL_500_1000 sig_type=std_logic lab=wl_d}
 C {devices/lab_pin.sym} 540 1030 0 0 {name=l_MPPL_540_1030 sig_type=std_logic lab=p_l}
 C {devices/lab_pin.sym} 540 1000 0 0 {name=l_MPPL_540_1000 sig_type=std_logic lab=VDD}
 T {late, copy of early} 560 1040 0 0 0.2 0.2 {}
@@ -530,159 +530,387 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 1070 0 0 {name=l_MNPL_540_1070 sig_type=std_logic lab=p_l}
-C {devices/lab_pin.sym} 500 1100 0 0 {name=l_MNPL_500_1100 sig_type=std_logic lab=WIN_L}
+C {devices/lab_pin.sym} 500 1100 0 0 {name=l_MNPL_500_1100 sig_type=std_logic lab=wl_d}
 C {devices/lab_pin.sym} 540 1130 0 0 {name=l_MNPL_540_1130 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 1100 0 0 {name=l_MNPL_540_1100 sig_type=std_logic lab=VSS}
 T {late, copy of early} 560 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 1000 0 0 {name=MPWEB
-L=0.15
-W=1.3
-nf=1
-mult=1
-ad=0.377
-as=0.377
-pd=3.18
-ps=3.18
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1800 970 0 0 {name=l_MPWEB_1800_970 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1760 1000 0 0 {name=l_MPWEB_1760_1000 sig_type=std_logic lab=WIN_E}
-C {devices/lab_pin.sym} 1800 1030 0 0 {name=l_MPWEB_1800_1030 sig_type=std_logic lab=we_b}
-C {devices/lab_pin.sym} 1800 1000 0 0 {name=l_MPWEB_1800_1000 sig_type=std_logic lab=VDD}
-T {fast copy of the pin for the dump only} 1820 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 1100 0 0 {name=MNWEB
-L=0.15
-W=0.65
-nf=1
-mult=1
-ad=0.1885
-as=0.1885
-pd=1.88
-ps=1.88
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1800 1070 0 0 {name=l_MNWEB_1800_1070 sig_type=std_logic lab=we_b}
-C {devices/lab_pin.sym} 1760 1100 0 0 {name=l_MNWEB_1760_1100 sig_type=std_logic lab=WIN_E}
-C {devices/lab_pin.sym} 1800 1130 0 0 {name=l_MNWEB_1800_1130 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1800 1100 0 0 {name=l_MNWEB_1800_1100 sig_type=std_logic lab=VSS}
-T {balanced edges} 1820 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 1000 0 0 {name=MPWLB
-L=0.15
-W=1.3
-nf=1
-mult=1
-ad=0.377
-as=0.377
-pd=3.18
-ps=3.18
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2220 970 0 0 {name=l_MPWLB_2220_970 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2180 1000 0 0 {name=l_MPWLB_2180_1000 sig_type=std_logic lab=WIN_L}
-C {devices/lab_pin.sym} 2220 1030 0 0 {name=l_MPWLB_2220_1030 sig_type=std_logic lab=wl_b}
-C {devices/lab_pin.sym} 2220 1000 0 0 {name=l_MPWLB_2220_1000 sig_type=std_logic lab=VDD}
-T {late, copy of early} 2240 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1100 0 0 {name=MNWLB
-L=0.15
-W=0.65
-nf=1
-mult=1
-ad=0.1885
-as=0.1885
-pd=1.88
-ps=1.88
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2220 1070 0 0 {name=l_MNWLB_2220_1070 sig_type=std_logic lab=wl_b}
-C {devices/lab_pin.sym} 2180 1100 0 0 {name=l_MNWLB_2180_1100 sig_type=std_logic lab=WIN_L}
-C {devices/lab_pin.sym} 2220 1130 0 0 {name=l_MNWLB_2220_1130 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2220 1100 0 0 {name=l_MNWLB_2220_1100 sig_type=std_logic lab=VSS}
-T {late, copy of early} 2240 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 1000 0 0 {name=MPPD0
 L=0.15
-W=3
+W=12
 nf=1
 mult=1
-ad=0.87
-as=0.87
-pd=6.58
-ps=6.58
+ad=3.48
+as=3.48
+pd=24.58
+ps=24.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 960 970 0 0 {name=l_MPPD0_960_970 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 1000 0 0 {name=l_MPPD0_920_1000 sig_type=std_logic lab=we_b}
+C {devices/lab_pin.sym} 920 1000 0 0 {name=l_MPPD0_920_1000 sig_type=std_logic lab=p_e}
 C {devices/lab_pin.sym} 960 1030 0 0 {name=l_MPPD0_960_1030 sig_type=std_logic lab=p_d}
 C {devices/lab_pin.sym} 960 1000 0 0 {name=l_MPPD0_960_1000 sig_type=std_logic lab=VDD}
-T {dump off one fast stage after a window pin rises, before its TG opens} 980 1040 0 0 0.2 0.2 {}
+T {dump on only while both window PMOS gates are high} 980 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 1000 0 0 {name=MPPD1
 L=0.15
-W=3
+W=12
 nf=1
 mult=1
-ad=0.87
-as=0.87
-pd=6.58
-ps=6.58
+ad=3.48
+as=3.48
+pd=24.58
+ps=24.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1380 970 0 0 {name=l_MPPD1_1380_970 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1340 1000 0 0 {name=l_MPPD1_1340_1000 sig_type=std_logic lab=wl_b}
+C {devices/lab_pin.sym} 1340 1000 0 0 {name=l_MPPD1_1340_1000 sig_type=std_logic lab=p_l}
 C {devices/lab_pin.sym} 1380 1030 0 0 {name=l_MPPD1_1380_1030 sig_type=std_logic lab=p_d}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l_MPPD1_1380_1000 sig_type=std_logic lab=VDD}
-T {dump NAND} 1400 1040 0 0 0.2 0.2 {}
+T {dump NAND, trips before a slow window gate opens its TG} 1400 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 1100 0 0 {name=MNPD0
 L=0.15
-W=3
+W=4
 nf=1
 mult=1
-ad=0.87
-as=0.87
-pd=6.58
-ps=6.58
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 960 1070 0 0 {name=l_MNPD0_960_1070 sig_type=std_logic lab=p_d}
-C {devices/lab_pin.sym} 920 1100 0 0 {name=l_MNPD0_920_1100 sig_type=std_logic lab=we_b}
+C {devices/lab_pin.sym} 920 1100 0 0 {name=l_MNPD0_920_1100 sig_type=std_logic lab=p_e}
 C {devices/lab_pin.sym} 960 1130 0 0 {name=l_MNPD0_960_1130 sig_type=std_logic lab=pd_s}
 C {devices/lab_pin.sym} 960 1100 0 0 {name=l_MNPD0_960_1100 sig_type=std_logic lab=VSS}
-T {dump NAND, series pair} 980 1140 0 0 0.2 0.2 {}
+T {dump NAND, series pair sized for the 10 um TG gate} 980 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 1100 0 0 {name=MNPD1
 L=0.15
-W=3
+W=4
 nf=1
 mult=1
-ad=0.87
-as=0.87
-pd=6.58
-ps=6.58
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1380 1070 0 0 {name=l_MNPD1_1380_1070 sig_type=std_logic lab=pd_s}
-C {devices/lab_pin.sym} 1340 1100 0 0 {name=l_MNPD1_1340_1100 sig_type=std_logic lab=wl_b}
+C {devices/lab_pin.sym} 1340 1100 0 0 {name=l_MNPD1_1340_1100 sig_type=std_logic lab=p_l}
 C {devices/lab_pin.sym} 1380 1130 0 0 {name=l_MNPD1_1380_1130 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 1100 0 0 {name=l_MNPD1_1380_1100 sig_type=std_logic lab=VSS}
 T {dump NAND, series pair} 1400 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 1000 0 0 {name=MPDE1
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 970 0 0 {name=l_MPDE1_1800_970 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1760 1000 0 0 {name=l_MPDE1_1760_1000 sig_type=std_logic lab=we_e}
+C {devices/lab_pin.sym} 1800 1030 0 0 {name=l_MPDE1_1800_1030 sig_type=std_logic lab=we_i}
+C {devices/lab_pin.sym} 1800 1000 0 0 {name=l_MPDE1_1800_1000 sig_type=std_logic lab=VDD}
+T {window delay, lines the windows up with the signal path lag} 1820 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 1100 0 0 {name=MNDE1
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 1070 0 0 {name=l_MNDE1_1800_1070 sig_type=std_logic lab=we_i}
+C {devices/lab_pin.sym} 1760 1100 0 0 {name=l_MNDE1_1760_1100 sig_type=std_logic lab=we_e}
+C {devices/lab_pin.sym} 1800 1130 0 0 {name=l_MNDE1_1800_1130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 1100 0 0 {name=l_MNDE1_1800_1100 sig_type=std_logic lab=VSS}
+T {window delay} 1820 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1000 0 0 {name=MPDE2
+L=0.15
+W=2
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 970 0 0 {name=l_MPDE2_2220_970 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2180 1000 0 0 {name=l_MPDE2_2180_1000 sig_type=std_logic lab=we_i}
+C {devices/lab_pin.sym} 2220 1030 0 0 {name=l_MPDE2_2220_1030 sig_type=std_logic lab=we_d}
+C {devices/lab_pin.sym} 2220 1000 0 0 {name=l_MPDE2_2220_1000 sig_type=std_logic lab=VDD}
+T {window delay, drives the window inverter} 2240 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1100 0 0 {name=MNDE2
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1070 0 0 {name=l_MNDE2_2220_1070 sig_type=std_logic lab=we_d}
+C {devices/lab_pin.sym} 2180 1100 0 0 {name=l_MNDE2_2180_1100 sig_type=std_logic lab=we_i}
+C {devices/lab_pin.sym} 2220 1130 0 0 {name=l_MNDE2_2220_1130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 1100 0 0 {name=l_MNDE2_2220_1100 sig_type=std_logic lab=VSS}
+T {window delay} 2240 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 1200 0 0 {name=MPDL1
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 1170 0 0 {name=l_MPDL1_1800_1170 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1760 1200 0 0 {name=l_MPDL1_1760_1200 sig_type=std_logic lab=wl_e}
+C {devices/lab_pin.sym} 1800 1230 0 0 {name=l_MPDL1_1800_1230 sig_type=std_logic lab=wl_i}
+C {devices/lab_pin.sym} 1800 1200 0 0 {name=l_MPDL1_1800_1200 sig_type=std_logic lab=VDD}
+T {late, copy of early} 1820 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 1300 0 0 {name=MNDL1
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 1270 0 0 {name=l_MNDL1_1800_1270 sig_type=std_logic lab=wl_i}
+C {devices/lab_pin.sym} 1760 1300 0 0 {name=l_MNDL1_1760_1300 sig_type=std_logic lab=wl_e}
+C {devices/lab_pin.sym} 1800 1330 0 0 {name=l_MNDL1_1800_1330 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 1300 0 0 {name=l_MNDL1_1800_1300 sig_type=std_logic lab=VSS}
+T {late, copy of early} 1820 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1200 0 0 {name=MPDL2
+L=0.15
+W=2
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1170 0 0 {name=l_MPDL2_2220_1170 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2180 1200 0 0 {name=l_MPDL2_2180_1200 sig_type=std_logic lab=wl_i}
+C {devices/lab_pin.sym} 2220 1230 0 0 {name=l_MPDL2_2220_1230 sig_type=std_logic lab=wl_d}
+C {devices/lab_pin.sym} 2220 1200 0 0 {name=l_MPDL2_2220_1200 sig_type=std_logic lab=VDD}
+T {late, copy of early} 2240 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1300 0 0 {name=MNDL2
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1270 0 0 {name=l_MNDL2_2220_1270 sig_type=std_logic lab=wl_d}
+C {devices/lab_pin.sym} 2180 1300 0 0 {name=l_MNDL2_2180_1300 sig_type=std_logic lab=wl_i}
+C {devices/lab_pin.sym} 2220 1330 0 0 {name=l_MNDL2_2220_1330 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 1300 0 0 {name=l_MNDL2_2220_1300 sig_type=std_logic lab=VSS}
+T {late, copy of early} 2240 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2620 1000 0 0 {name=MPDE3
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2640 970 0 0 {name=l_MPDE3_2640_970 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2600 1000 0 0 {name=l_MPDE3_2600_1000 sig_type=std_logic lab=WIN_E}
+C {devices/lab_pin.sym} 2640 1030 0 0 {name=l_MPDE3_2640_1030 sig_type=std_logic lab=we_h}
+C {devices/lab_pin.sym} 2640 1000 0 0 {name=l_MPDE3_2640_1000 sig_type=std_logic lab=VDD}
+T {window delay, first of four stages} 2660 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2620 1100 0 0 {name=MNDE3
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2640 1070 0 0 {name=l_MNDE3_2640_1070 sig_type=std_logic lab=we_h}
+C {devices/lab_pin.sym} 2600 1100 0 0 {name=l_MNDE3_2600_1100 sig_type=std_logic lab=WIN_E}
+C {devices/lab_pin.sym} 2640 1130 0 0 {name=l_MNDE3_2640_1130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2640 1100 0 0 {name=l_MNDE3_2640_1100 sig_type=std_logic lab=VSS}
+T {window delay} 2660 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 1000 0 0 {name=MPDE4
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3060 970 0 0 {name=l_MPDE4_3060_970 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3020 1000 0 0 {name=l_MPDE4_3020_1000 sig_type=std_logic lab=we_h}
+C {devices/lab_pin.sym} 3060 1030 0 0 {name=l_MPDE4_3060_1030 sig_type=std_logic lab=we_e}
+C {devices/lab_pin.sym} 3060 1000 0 0 {name=l_MPDE4_3060_1000 sig_type=std_logic lab=VDD}
+T {window delay} 3080 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 1100 0 0 {name=MNDE4
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3060 1070 0 0 {name=l_MNDE4_3060_1070 sig_type=std_logic lab=we_e}
+C {devices/lab_pin.sym} 3020 1100 0 0 {name=l_MNDE4_3020_1100 sig_type=std_logic lab=we_h}
+C {devices/lab_pin.sym} 3060 1130 0 0 {name=l_MNDE4_3060_1130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3060 1100 0 0 {name=l_MNDE4_3060_1100 sig_type=std_logic lab=VSS}
+T {window delay} 3080 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2620 1200 0 0 {name=MPDL3
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2640 1170 0 0 {name=l_MPDL3_2640_1170 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2600 1200 0 0 {name=l_MPDL3_2600_1200 sig_type=std_logic lab=WIN_L}
+C {devices/lab_pin.sym} 2640 1230 0 0 {name=l_MPDL3_2640_1230 sig_type=std_logic lab=wl_h}
+C {devices/lab_pin.sym} 2640 1200 0 0 {name=l_MPDL3_2640_1200 sig_type=std_logic lab=VDD}
+T {late, copy of early} 2660 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2620 1300 0 0 {name=MNDL3
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2640 1270 0 0 {name=l_MNDL3_2640_1270 sig_type=std_logic lab=wl_h}
+C {devices/lab_pin.sym} 2600 1300 0 0 {name=l_MNDL3_2600_1300 sig_type=std_logic lab=WIN_L}
+C {devices/lab_pin.sym} 2640 1330 0 0 {name=l_MNDL3_2640_1330 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2640 1300 0 0 {name=l_MNDL3_2640_1300 sig_type=std_logic lab=VSS}
+T {late, copy of early} 2660 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 1200 0 0 {name=MPDL4
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad=0.377
+as=0.377
+pd=3.18
+ps=3.18
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3060 1170 0 0 {name=l_MPDL4_3060_1170 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3020 1200 0 0 {name=l_MPDL4_3020_1200 sig_type=std_logic lab=wl_h}
+C {devices/lab_pin.sym} 3060 1230 0 0 {name=l_MPDL4_3060_1230 sig_type=std_logic lab=wl_e}
+C {devices/lab_pin.sym} 3060 1200 0 0 {name=l_MPDL4_3060_1200 sig_type=std_logic lab=VDD}
+T {late, copy of early} 3080 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 1300 0 0 {name=MNDL4
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad=0.1885
+as=0.1885
+pd=1.88
+ps=1.88
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3060 1270 0 0 {name=l_MNDL4_3060_1270 sig_type=std_logic lab=wl_e}
+C {devices/lab_pin.sym} 3020 1300 0 0 {name=l_MNDL4_3020_1300 sig_type=std_logic lab=wl_h}
+C {devices/lab_pin.sym} 3060 1330 0 0 {name=l_MNDL4_3060_1330 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3060 1300 0 0 {name=l_MNDL4_3060_1300 sig_type=std_logic lab=VSS}
+T {late, copy of early} 3080 1340 0 0 0.2 0.2 {}

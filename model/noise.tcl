@@ -73,9 +73,10 @@ proc noise::read_spectrum {path} {
 
 # DECK
 proc noise::deck {header netlist dir} {
-    set text [string map [list @HEADER@ [file normalize $header] @NETLIST@ [file normalize $netlist] @DIR@ $dir] {noise of the transconductor and the trim DAC
+    set text [string map [list @HEADER@ [file normalize $header] @NETLIST@ [file normalize $netlist] @CELLS@ [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] @DIR@ $dir] {noise of the transconductor and the trim DAC
 .include @HEADER@
 .include @NETLIST@
+.include @CELLS@
 
 * BIAS, TRANSCONDUCTOR AND DAC AT MID-SCALE
 xbias vdd 0 vbn vpc vcn vdac bias
@@ -103,6 +104,13 @@ ho ota_current 0 vo 1
 he early_current 0 ve 1
 hl late_current 0 vl 1
 
+* COMPARATOR FROM THE STROBE, INPUTS AT 1.2 V ON THEIR CAPACITORS
+xcmp vdd 0 strobe cl ce dout comparator
+vstrobe strobe_src 0 pulse(0 {vdd} 1n 50p 50p 3n 10n)
+xstrobe strobe_src 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
+vcl cl 0 1.2
+vce ce 0 1.2
+
 .control
 set wr_singlescale
 ac lin 1 1k 1k
@@ -115,6 +123,17 @@ setplot ac1
 noise v(late_current, early_current) vin dec 40 1k 200G
 setplot noise3
 wrdata @DIR@/dac_noise.txt onoise_spectrum
+save v(vdd) v(strobe) v(xcmp.xn) v(xcmp.xp) @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xcmp.xm2.msky130_fd_pr__nfet_01v8[gm]
+tran 1p 2n 0 2p
+let drop = v(vdd)[0] - 0.45
+let half = v(vdd)[0] / 2
+meas tran strobe_at when v(strobe)=$&half rise=1
+meas tran integrated_at when v(xcmp.xn)=$&drop fall=1
+let integration_time = integrated_at - strobe_at
+let pair_gm = @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm] + @m.xcmp.xm2.msky130_fd_pr__nfet_01v8[gm]
+meas tran pair_gm_mean avg pair_gm from=$&strobe_at to=$&integrated_at
+let comparator_gm = pair_gm_mean / 2
+print integration_time comparator_gm
 .endc
 .end
 }]
@@ -145,8 +164,11 @@ proc noise::run {header netlist dir} {
     if {$failed || [regexp -line {^Error} $text]} {
         error "ngspice failed, see [file join $dir noise.log]"
     }
-    if {![regexp -line {^gm\s*=\s*(\S+)} $text -> gm]} {
-        error "no transconductance in [file join $dir noise.log]"
+    foreach {name var} {gm gm integration_time integration comparator_gm comparator_gm} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]} {
+            error "no $name in [file join $dir noise.log]"
+        }
+        set $var $value
     }
 
     set temp [expr {$::env(SIGNOFF_TEMP) + 273.15}]
@@ -163,7 +185,16 @@ proc noise::run {header netlist dir} {
     # reset kT/C sampled on both capacitors
     set ktc_uv [expr {1e6 * sqrt(2.0 * $boltzmann * $temp * $capacitor) / $gain_charge}]
 
-    return [dict create gm_ms [expr {1e3 * $gm}] ota_uv $ota_uv dac_uv $dac_uv ktc_uv $ktc_uv]
+    # Comparator pair noise integrated over its first phase, 4kT gamma / (gm T)
+    # with gamma of 2/3, then divided by the integrator gain.
+    set integrator_gain [expr {$gain_charge / $capacitor}]
+    set comparator_v [expr {sqrt(4.0 * $boltzmann * $temp * (2.0 / 3.0) / ($comparator_gm * $integration))}]
+    set comparator_uv [expr {1e6 * $comparator_v / $integrator_gain}]
+
+    set total [expr {sqrt($ota_uv**2 + $dac_uv**2 + $ktc_uv**2 + $comparator_uv**2)}]
+    return [dict create gm_ms [expr {1e3 * $gm}] ota_uv $ota_uv dac_uv $dac_uv ktc_uv $ktc_uv \
+                comparator_uv $comparator_uv integration_ps [expr {1e12 * $integration}] \
+                window_rms_uv $total]
 }
 
 proc noise::box_weight_dac {f} {

@@ -17,10 +17,10 @@ proc rundeck {deck corner seed} {
     puts $out [corner::header $corner $seed]
     set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     puts $out ".include $cells"
-    foreach netlist [lsort [glob -nocomplain build/xschem/*.spice spice/*.spice]] {
+    foreach netlist [lsort [glob -nocomplain build/xschem/*.spice spice/whaslice_core.spice]] {
         puts $out ".include [file normalize $netlist]"
     }
-    puts $out [join [lrange $lines 1 end] \n]
+    puts $out [string map [list {$ROOT} [pwd]] [join [lrange $lines 1 end] \n]]
     close $out
 
     set init [open [file join $dir .spiceinit] w]
