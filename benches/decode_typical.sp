@@ -5,7 +5,7 @@ decode_typical: 64 frames of PRBS7 at 1 mV pulses, trim code at mid-scale
 .param pulses=1 code=32
 
 * Frame 0 settles; the decision of frame n is taken at the WIN_E rise of frame n + 1.
-.tran 5p 655n 0 10p
+.tran 5p 655n 0 20p
 .save v(dout) v(pattern) v(vdd)
 
 .control

@@ -12,8 +12,8 @@ namespace eval search {
     variable log ""
     variable step_log ""
     variable steps {}
-    variable tstep 10p
-    variable pulse_step 10p
+    variable tstep 100p
+    variable pulse_step 20p
     variable ticks ""
 }
 
