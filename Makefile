@@ -5,7 +5,7 @@ SEED     ?= 0
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
-.PHONY: netlist cells bench clean
+.PHONY: netlist cells bench sim clean
 
 netlist: $(NETLISTS)
 
@@ -33,6 +33,12 @@ build/spice/cells.spice: build/xschem/bias.spice build/xschem/trimdac.spice buil
 bench: $(patsubst cells/%.sch,build/xschem/%.spice,$(wildcard cells/*.sch))
 	@test -n "$(DECK)" || { echo "make bench needs DECK=benches/NAME.sp" >&2; exit 2; }
 	tclsh tester/rundeck.tcl $(DECK) $(CORNER) $(SEED)
+
+# WHOLE SLICE ON THE PATTERN
+# make sim CORNER=ss CODE=32
+CODE ?= 32
+sim: cells
+	tclsh tester/rundeck.tcl benches/decode_typical.sp $(CORNER) $(SEED) code=$(CODE)
 
 clean:
 	rm -rf build

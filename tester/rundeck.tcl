@@ -3,7 +3,7 @@
 
 source [file join [file dirname [info script]] corner.tcl]
 
-proc rundeck {deck corner seed} {
+proc rundeck {deck corner seed {overrides {}}} {
     set name [file rootname [file tail $deck]]
     set dir [file join build bench ${name}_${corner}_$seed]
     file mkdir $dir
@@ -20,7 +20,14 @@ proc rundeck {deck corner seed} {
     foreach netlist [lsort [glob -nocomplain build/xschem/*.spice spice/whaslice_core.spice]] {
         puts $out ".include [file normalize $netlist]"
     }
-    puts $out [string map [list {$ROOT} [pwd]] [join [lrange $lines 1 end] \n]]
+    set body [string map [list {$ROOT} [pwd]] [join [lrange $lines 1 end] \n]]
+
+    # Later .param lines win in ngspice, so overrides go in front of .end.
+    set params [lmap setting $overrides {string cat ".param " $setting}]
+    if {[llength $params]} {
+        set body [regsub -line {^\.end\s*$} $body "[join $params \n]\n.end"]
+    }
+    puts $out $body
     close $out
 
     set init [open [file join $dir .spiceinit] w]
@@ -33,7 +40,9 @@ proc rundeck {deck corner seed} {
     set text [read $log]
     close $log
     foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line]} { puts $line }
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line] || [string match "decoded bits:*" $line]} {
+            puts $line
+        }
     }
     if {$status || [regexp -line {^Error|no such vector|failed} $text]} {
         puts stderr "ngspice failed on $deck at $corner, see $dir/run.log"
@@ -42,9 +51,13 @@ proc rundeck {deck corner seed} {
 }
 
 if {[llength $argv] < 2} {
-    puts stderr "usage: tclsh tester/rundeck.tcl DECK CORNER ?SEED?"
+    puts stderr "usage: tclsh tester/rundeck.tcl DECK CORNER ?SEED? ?NAME=VALUE ...?"
     exit 2
 }
 lassign $argv deck corner seed
 if {$seed eq ""} { set seed 0 }
-rundeck $deck $corner $seed
+if {[catch {corner::get $corner} message]} {
+    puts stderr $message
+    exit 2
+}
+rundeck $deck $corner $seed [lrange $argv 3 end]
