@@ -11,7 +11,6 @@ namespace eval noise {
     variable window 1e-9        ;# each integration window
     variable gap 0.1e-9         ;# dump gap between the windows
     variable dac_time 2.7e-9    ;# DAC integrates from the release of RST to the strobe
-    variable capacitor 200e-15  ;# each integrating capacitor
 }
 
 # SPECTRA AND WEIGHTS
@@ -104,6 +103,14 @@ ho ota_current 0 vo 1
 he early_current 0 ve 1
 hl late_current 0 vl 1
 
+* INTEGRATING CAPACITANCE WITH THE EARLY WINDOW ON
+* The core's own transconductor drives O, its inputs held at the replica level.
+xcore vdd 0 core_in core_in core_rst vdd 0 0 0 core_e core_l core_out vbn vpc vcn whaslice_core
+vcore_in core_in 0 1.2
+vcore_rst core_rst 0 1.2
+icore_probe 0 core_e dc 0 ac 1
+rcore_e core_e core_rst 1g
+
 * COMPARATOR FROM THE STROBE, INPUTS AT 1.2 V ON THEIR CAPACITORS
 xcmp vdd 0 strobe cl ce dout comparator
 vstrobe strobe_src 0 pulse(0 {vdd} 1n 50p 50p 3n 10n)
@@ -123,6 +130,9 @@ setplot ac1
 noise v(late_current, early_current) vin dec 40 1k 200G
 setplot noise3
 wrdata @DIR@/dac_noise.txt onoise_spectrum
+ac lin 1 100meg 100meg
+let integrating_capacitance = 1 / (2 * pi * 100e6 * abs(v(core_e)))
+print integrating_capacitance
 save v(vdd) v(strobe) v(xcmp.xn) v(xcmp.xp) @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xcmp.xm2.msky130_fd_pr__nfet_01v8[gm]
 tran 1p 2n 0 2p
 let drop = v(vdd)[0] - 0.45
@@ -144,7 +154,6 @@ proc noise::run {header netlist dir} {
     variable boltzmann
     variable window
     variable dac_time
-    variable capacitor
 
     file mkdir $dir
     set out [open [file join $dir noise.sp] w]
@@ -164,7 +173,8 @@ proc noise::run {header netlist dir} {
     if {$failed || [regexp -line {^Error} $text]} {
         error "ngspice failed, see [file join $dir noise.log]"
     }
-    foreach {name var} {gm gm integration_time integration comparator_gm comparator_gm} {
+    foreach {name var} {gm gm integration_time integration comparator_gm comparator_gm
+                        integrating_capacitance capacitor} {
         if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]} {
             error "no $name in [file join $dir noise.log]"
         }
@@ -192,7 +202,7 @@ proc noise::run {header netlist dir} {
     set comparator_uv [expr {1e6 * $comparator_v / $integrator_gain}]
 
     set total [expr {sqrt($ota_uv**2 + $dac_uv**2 + $ktc_uv**2 + $comparator_uv**2)}]
-    return [dict create gm_ms [expr {1e3 * $gm}] ota_uv $ota_uv dac_uv $dac_uv ktc_uv $ktc_uv \
+    return [dict create gm_ms [expr {1e3 * $gm}] capacitance_ff [expr {1e15 * $capacitor}] ota_uv $ota_uv dac_uv $dac_uv ktc_uv $ktc_uv \
                 comparator_uv $comparator_uv integration_ps [expr {1e12 * $integration}] \
                 window_rms_uv $total]
 }
