@@ -1,5 +1,5 @@
 namespace eval search {
-    variable lsb 0.28e-3
+    variable lsb 0.30e-3
     variable resolution 20e-6
     variable strobes 8
     variable codes 64
