@@ -183,16 +183,8 @@ proc search::trim {measure} {
     # its trip lies between 0 and 1 LSB and the next code's between -1 and 0.
     set code_sar [sar $measure]
 
-    # UNTRIMMED TRIP
-    set before [bisect $measure before test $mid_code [expr {($code_sar - $mid_code + 0.5) * $lsb}] $lsb]
-    set offset_before [dict get $before trip]
-
     # TRIP AT THE SAR CODE AND ITS NEIGHBOUR
-    if {$code_sar == $mid_code} {
-        set at_sar $before
-    } else {
-        set at_sar [bisect $measure sar_code test $code_sar [expr {0.5 * $lsb}] $lsb]
-    }
+    set at_sar [bisect $measure sar_code test $code_sar [expr {0.5 * $lsb}] $lsb]
     set trip_sar [dict get $at_sar trip]
     set neighbour [expr {$trip_sar > 0 ? $code_sar + 1 : $code_sar - 1}]
     set trip_neighbour ""
@@ -205,6 +197,22 @@ proc search::trim {measure} {
         set at_neighbour {pinned none}
         set neighbour ""
     }
+
+    # UNTRIMMED TRIP
+    # The step between the two codes just measured is this part's LSB, which
+    # moves with corner and seed, so the mid-scale bracket is built from it.
+    set step $lsb
+    if {$trip_neighbour ne "" && abs($trip_sar - $trip_neighbour) > 0.25 * $lsb} {
+        set step [expr {abs($trip_sar - $trip_neighbour)}]
+    }
+    if {$code_sar == $mid_code} {
+        set before $at_sar
+    } else {
+        set before [bisect $measure before test $mid_code \
+                        [expr {$trip_sar + ($code_sar - $mid_code) * $step}] $step]
+    }
+    set offset_before [dict get $before trip]
+
     lassign [pick $code_sar $trip_sar $neighbour $trip_neighbour] code trip_test
 
     # NORMAL-MODE TRIP
@@ -223,7 +231,7 @@ proc search::trim {measure} {
         offset_before $offset_before trip_sar $trip_sar trip_neighbour $trip_neighbour \
         trip_test $trip_test trip_normal $trip_normal \
         offset_after [expr {max(abs($trip_test), abs($trip_normal))}] \
-        warnings $warnings pinned $pinned
+        lsb_measured $step warnings $warnings pinned $pinned
 }
 
 # DECK
@@ -240,10 +248,12 @@ proc search::write_deck {path header netlist slice cells fixture {vdd ""}} {
     if {$vdd ne ""} {
         puts $out ".param vdd=$vdd"
     }
-    puts $out ".include [file normalize $netlist]"
     puts $out ".include [file normalize $slice]"
     puts $out ".include [file normalize $cells]"
     puts $out ".include [file normalize $fixture]"
+
+    # The netlist comes after the fixture, so that .param lines in it win
+    puts $out ".include [file normalize $netlist]"
     puts $out ".save v(count_q) v(vdrive)"
     puts $out ".end"
     close $out

@@ -17,6 +17,12 @@ proc standin_netlist {name offset lsb} {
     set path [file join $work $name.spice]
     set out [open $path w]
     puts $out ".param standin_offset=$offset standin_lsb=$lsb"
+
+    # The fixture's channel deskew is set for the real slice's pin loads. The
+    # stand-in loads its pins with nothing, so every channel leads by the same
+    # 80 ps and both window pulses keep equal widths.
+    puts $out ".param win_e_rise=80p win_e_fall=80p win_l_rise=80p win_l_fall=80p"
+    puts $out ".param strobe_rise=80p strobe_fall=80p rst_rise=80p rst_fall=80p"
     close $out
     return $path
 }
