@@ -323,7 +323,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 1370 0 0 {name=l_MPA0_120_1370 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 80 1400 0 0 {name=l_MPA0_80_1400 sig_type=std_logic lab=we_6}
+C {devices/lab_pin.sym} 80 1400 0 0 {name=l_MPA0_80_1400 sig_type=std_logic lab=we_d}
 C {devices/lab_pin.sym} 120 1430 0 0 {name=l_MPA0_120_1430 sig_type=std_logic lab=a_s}
 C {devices/lab_pin.sym} 120 1400 0 0 {name=l_MPA0_120_1400 sig_type=std_logic lab=VDD}
 T {armed from the rise of RST until the delayed WIN_E, after the OAI sees it} 140 1440 0 0 0.2 0.2 {}
@@ -361,7 +361,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 1470 0 0 {name=l_MNA0_120_1470 sig_type=std_logic lab=armed}
-C {devices/lab_pin.sym} 80 1500 0 0 {name=l_MNA0_80_1500 sig_type=std_logic lab=we_6}
+C {devices/lab_pin.sym} 80 1500 0 0 {name=l_MNA0_80_1500 sig_type=std_logic lab=we_d}
 C {devices/lab_pin.sym} 120 1530 0 0 {name=l_MNA0_120_1530 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 1500 0 0 {name=l_MNA0_120_1500 sig_type=std_logic lab=VSS}
 T {NOR latch} 140 1540 0 0 0.2 0.2 {}
@@ -460,120 +460,6 @@ C {devices/lab_pin.sym} 1340 1500 0 0 {name=l_MNAB1_1340_1500 sig_type=std_logic
 C {devices/lab_pin.sym} 1380 1530 0 0 {name=l_MNAB1_1380_1530 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 1500 0 0 {name=l_MNAB1_1380_1500 sig_type=std_logic lab=VSS}
 T {NOR latch} 1400 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1700 0 0 {name=MPPT0
-L=0.15
-W=2
-nf=1
-mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 1670 0 0 {name=l_MPPT0_120_1670 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 80 1700 0 0 {name=l_MPPT0_80_1700 sig_type=std_logic lab=te}
-C {devices/lab_pin.sym} 120 1730 0 0 {name=l_MPPT0_120_1730 sig_type=std_logic lab=p_t}
-C {devices/lab_pin.sym} 120 1700 0 0 {name=l_MPPT0_120_1700 sig_type=std_logic lab=VDD}
-T {VTEST off one stage after VREP is on} 140 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1700 0 0 {name=MPPT1
-L=0.15
-W=6
-nf=1
-mult=1
-ad=1.74
-as=1.74
-pd=12.58
-ps=12.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 540 1670 0 0 {name=l_MPPT1_540_1670 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 1700 0 0 {name=l_MPPT1_500_1700 sig_type=std_logic lab=armed}
-C {devices/lab_pin.sym} 540 1730 0 0 {name=l_MPPT1_540_1730 sig_type=std_logic lab=pt_p}
-C {devices/lab_pin.sym} 540 1700 0 0 {name=l_MPPT1_540_1700 sig_type=std_logic lab=VDD}
-T {OAI21, series pair sized for the 8 um TG gate} 560 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 1700 0 0 {name=MPPT2
-L=0.15
-W=6
-nf=1
-mult=1
-ad=1.74
-as=1.74
-pd=12.58
-ps=12.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 960 1670 0 0 {name=l_MPPT2_960_1670 sig_type=std_logic lab=pt_p}
-C {devices/lab_pin.sym} 920 1700 0 0 {name=l_MPPT2_920_1700 sig_type=std_logic lab=we_6}
-C {devices/lab_pin.sym} 960 1730 0 0 {name=l_MPPT2_960_1730 sig_type=std_logic lab=p_t}
-C {devices/lab_pin.sym} 960 1700 0 0 {name=l_MPPT2_960_1700 sig_type=std_logic lab=VDD}
-T {OAI21} 980 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1800 0 0 {name=MNPT0
-L=0.15
-W=3
-nf=1
-mult=1
-ad=0.87
-as=0.87
-pd=6.58
-ps=6.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 1770 0 0 {name=l_MNPT0_120_1770 sig_type=std_logic lab=p_t}
-C {devices/lab_pin.sym} 80 1800 0 0 {name=l_MNPT0_80_1800 sig_type=std_logic lab=te}
-C {devices/lab_pin.sym} 120 1830 0 0 {name=l_MNPT0_120_1830 sig_type=std_logic lab=pt_n}
-C {devices/lab_pin.sym} 120 1800 0 0 {name=l_MNPT0_120_1800 sig_type=std_logic lab=VSS}
-T {OAI21} 140 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1800 0 0 {name=MNPT1
-L=0.15
-W=3
-nf=1
-mult=1
-ad=0.87
-as=0.87
-pd=6.58
-ps=6.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 540 1770 0 0 {name=l_MNPT1_540_1770 sig_type=std_logic lab=pt_n}
-C {devices/lab_pin.sym} 500 1800 0 0 {name=l_MNPT1_500_1800 sig_type=std_logic lab=armed}
-C {devices/lab_pin.sym} 540 1830 0 0 {name=l_MNPT1_540_1830 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 540 1800 0 0 {name=l_MNPT1_540_1800 sig_type=std_logic lab=VSS}
-T {OAI21} 560 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 1800 0 0 {name=MNPT2
-L=0.15
-W=3
-nf=1
-mult=1
-ad=0.87
-as=0.87
-pd=6.58
-ps=6.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 960 1770 0 0 {name=l_MNPT2_960_1770 sig_type=std_logic lab=pt_n}
-C {devices/lab_pin.sym} 920 1800 0 0 {name=l_MNPT2_920_1800 sig_type=std_logic lab=we_6}
-C {devices/lab_pin.sym} 960 1830 0 0 {name=l_MNPT2_960_1830 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 960 1800 0 0 {name=l_MNPT2_960_1800 sig_type=std_logic lab=VSS}
-T {OAI21} 980 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 2000 0 0 {name=MPD1
 L=0.15
 W=1.3
@@ -726,83 +612,121 @@ C {devices/lab_pin.sym} 1340 2100 0 0 {name=l_MND4_1340_2100 sig_type=std_logic 
 C {devices/lab_pin.sym} 1380 2130 0 0 {name=l_MND4_1380_2130 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 2100 0 0 {name=l_MND4_1380_2100 sig_type=std_logic lab=VSS}
 T {delay} 1400 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 2000 0 0 {name=MPD5
+C {sky130_fd_pr/pfet_01v8.sym} 100 1700 0 0 {name=MPS0
 L=0.15
-W=1.3
+W=3
 nf=1
 mult=1
-ad=0.377
-as=0.377
-pd=3.18
-ps=3.18
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1800 1970 0 0 {name=l_MPD5_1800_1970 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1760 2000 0 0 {name=l_MPD5_1760_2000 sig_type=std_logic lab=we_d}
-C {devices/lab_pin.sym} 1800 2030 0 0 {name=l_MPD5_1800_2030 sig_type=std_logic lab=we_5}
-C {devices/lab_pin.sym} 1800 2000 0 0 {name=l_MPD5_1800_2000 sig_type=std_logic lab=VDD}
-T {delay, VREP on one stage after the early window closes} 1820 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 2100 0 0 {name=MND5
+C {devices/lab_pin.sym} 120 1670 0 0 {name=l_MPS0_120_1670 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 80 1700 0 0 {name=l_MPS0_80_1700 sig_type=std_logic lab=armed_b}
+C {devices/lab_pin.sym} 120 1730 0 0 {name=l_MPS0_120_1730 sig_type=std_logic lab=sel}
+C {devices/lab_pin.sym} 120 1700 0 0 {name=l_MPS0_120_1700 sig_type=std_logic lab=VDD}
+T {NAND2, VTEST selected while armed or in the delayed early window, from the third delay stage} 140 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1700 0 0 {name=MPS1
 L=0.15
-W=0.65
+W=3
 nf=1
 mult=1
-ad=0.1885
-as=0.1885
-pd=1.88
-ps=1.88
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1800 2070 0 0 {name=l_MND5_1800_2070 sig_type=std_logic lab=we_5}
-C {devices/lab_pin.sym} 1760 2100 0 0 {name=l_MND5_1760_2100 sig_type=std_logic lab=we_d}
-C {devices/lab_pin.sym} 1800 2130 0 0 {name=l_MND5_1800_2130 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1800 2100 0 0 {name=l_MND5_1800_2100 sig_type=std_logic lab=VSS}
-T {delay} 1820 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 2000 0 0 {name=MPD6
-L=0.15
-W=1.3
-nf=1
-mult=1
-ad=0.377
-as=0.377
-pd=3.18
-ps=3.18
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 1970 0 0 {name=l_MPD6_2220_1970 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2180 2000 0 0 {name=l_MPD6_2180_2000 sig_type=std_logic lab=we_5}
-C {devices/lab_pin.sym} 2220 2030 0 0 {name=l_MPD6_2220_2030 sig_type=std_logic lab=we_6}
-C {devices/lab_pin.sym} 2220 2000 0 0 {name=l_MPD6_2220_2000 sig_type=std_logic lab=VDD}
-T {delay, VTEST off one stage after VREP is on} 2240 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 2100 0 0 {name=MND6
+C {devices/lab_pin.sym} 540 1670 0 0 {name=l_MPS1_540_1670 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 500 1700 0 0 {name=l_MPS1_500_1700 sig_type=std_logic lab=we_i}
+C {devices/lab_pin.sym} 540 1730 0 0 {name=l_MPS1_540_1730 sig_type=std_logic lab=sel}
+C {devices/lab_pin.sym} 540 1700 0 0 {name=l_MPS1_540_1700 sig_type=std_logic lab=VDD}
+T {NAND2} 560 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 1700 0 0 {name=MNS0
 L=0.15
-W=0.65
+W=3
 nf=1
 mult=1
-ad=0.1885
-as=0.1885
-pd=1.88
-ps=1.88
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 2070 0 0 {name=l_MND6_2220_2070 sig_type=std_logic lab=we_6}
-C {devices/lab_pin.sym} 2180 2100 0 0 {name=l_MND6_2180_2100 sig_type=std_logic lab=we_5}
-C {devices/lab_pin.sym} 2220 2130 0 0 {name=l_MND6_2220_2130 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2220 2100 0 0 {name=l_MND6_2220_2100 sig_type=std_logic lab=VSS}
-T {delay} 2240 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2300 0 0 {name=MPPR0
+C {devices/lab_pin.sym} 960 1670 0 0 {name=l_MNS0_960_1670 sig_type=std_logic lab=sel}
+C {devices/lab_pin.sym} 920 1700 0 0 {name=l_MNS0_920_1700 sig_type=std_logic lab=armed_b}
+C {devices/lab_pin.sym} 960 1730 0 0 {name=l_MNS0_960_1730 sig_type=std_logic lab=s_n}
+C {devices/lab_pin.sym} 960 1700 0 0 {name=l_MNS0_960_1700 sig_type=std_logic lab=VSS}
+T {NAND2, series stack} 980 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1700 0 0 {name=MNS1
+L=0.15
+W=3
+nf=1
+mult=1
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 1670 0 0 {name=l_MNS1_1380_1670 sig_type=std_logic lab=s_n}
+C {devices/lab_pin.sym} 1340 1700 0 0 {name=l_MNS1_1340_1700 sig_type=std_logic lab=we_i}
+C {devices/lab_pin.sym} 1380 1730 0 0 {name=l_MNS1_1380_1730 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1380 1700 0 0 {name=l_MNS1_1380_1700 sig_type=std_logic lab=VSS}
+T {NAND2, series stack} 1400 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1800 0 0 {name=MPSI
+L=0.15
+W=4
+nf=1
+mult=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 1770 0 0 {name=l_MPSI_120_1770 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 80 1800 0 0 {name=l_MPSI_80_1800 sig_type=std_logic lab=sel}
+C {devices/lab_pin.sym} 120 1830 0 0 {name=l_MPSI_120_1830 sig_type=std_logic lab=sel_b}
+C {devices/lab_pin.sym} 120 1800 0 0 {name=l_MPSI_120_1800 sig_type=std_logic lab=VDD}
+T {NAND2, VREP wanted while the select is low or the VTEST NMOS gate is still low} 140 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1600 0 0 {name=MPSJ
+L=0.15
+W=4
+nf=1
+mult=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1570 0 0 {name=l_MPSJ_540_1570 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 500 1600 0 0 {name=l_MPSJ_500_1600 sig_type=std_logic lab=n_t}
+C {devices/lab_pin.sym} 540 1630 0 0 {name=l_MPSJ_540_1630 sig_type=std_logic lab=sel_b}
+C {devices/lab_pin.sym} 540 1600 0 0 {name=l_MPSJ_540_1600 sig_type=std_logic lab=VDD}
+T {NAND2, holds VREP on until VTEST is on} 560 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1800 0 0 {name=MNSI
 L=0.15
 W=2
 nf=1
@@ -811,6 +735,158 @@ ad=0.58
 as=0.58
 pd=4.58
 ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1770 0 0 {name=l_MNSI_540_1770 sig_type=std_logic lab=sel_b}
+C {devices/lab_pin.sym} 500 1800 0 0 {name=l_MNSI_500_1800 sig_type=std_logic lab=sel}
+C {devices/lab_pin.sym} 540 1830 0 0 {name=l_MNSI_540_1830 sig_type=std_logic lab=sb_n}
+C {devices/lab_pin.sym} 540 1800 0 0 {name=l_MNSI_540_1800 sig_type=std_logic lab=VSS}
+T {NAND2, series stack} 560 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 1600 0 0 {name=MNSJ
+L=0.15
+W=2
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 1570 0 0 {name=l_MNSJ_960_1570 sig_type=std_logic lab=sb_n}
+C {devices/lab_pin.sym} 920 1600 0 0 {name=l_MNSJ_920_1600 sig_type=std_logic lab=n_t}
+C {devices/lab_pin.sym} 960 1630 0 0 {name=l_MNSJ_960_1630 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 960 1600 0 0 {name=l_MNSJ_960_1600 sig_type=std_logic lab=VSS}
+T {NAND2, series stack} 980 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1800 0 0 {name=MPSG
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad=0.145
+as=0.145
+pd=1.58
+ps=1.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 1770 0 0 {name=l_MPSG_960_1770 sig_type=std_logic lab=sel}
+C {devices/lab_pin.sym} 920 1800 0 0 {name=l_MPSG_920_1800 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 960 1830 0 0 {name=l_MPSG_960_1830 sig_type=std_logic lab=sel_d}
+C {devices/lab_pin.sym} 960 1800 0 0 {name=l_MPSG_960_1800 sig_type=std_logic lab=VDD}
+T {always-on pass gate, 0.5 um, holds the VTEST turn-off until the VREP switch is on} 980 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1800 0 0 {name=MNSG
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad=0.145
+as=0.145
+pd=1.58
+ps=1.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 1770 0 0 {name=l_MNSG_1380_1770 sig_type=std_logic lab=sel_d}
+C {devices/lab_pin.sym} 1340 1800 0 0 {name=l_MNSG_1340_1800 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 1830 0 0 {name=l_MNSG_1380_1830 sig_type=std_logic lab=sel}
+C {devices/lab_pin.sym} 1380 1800 0 0 {name=l_MNSG_1380_1800 sig_type=std_logic lab=VSS}
+T {always-on pass gate} 1400 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2200 0 0 {name=MPPT0
+L=0.15
+W=6
+nf=1
+mult=1
+ad=1.74
+as=1.74
+pd=12.58
+ps=12.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 2170 0 0 {name=l_MPPT0_120_2170 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 80 2200 0 0 {name=l_MPPT0_80_2200 sig_type=std_logic lab=te}
+C {devices/lab_pin.sym} 120 2230 0 0 {name=l_MPPT0_120_2230 sig_type=std_logic lab=p_t}
+C {devices/lab_pin.sym} 120 2200 0 0 {name=l_MPPT0_120_2200 sig_type=std_logic lab=VDD}
+T {NAND2, VTEST PMOS gate driver sized for the 8 um gate} 140 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2200 0 0 {name=MPPT1
+L=0.15
+W=6
+nf=1
+mult=1
+ad=1.74
+as=1.74
+pd=12.58
+ps=12.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 2170 0 0 {name=l_MPPT1_540_2170 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 500 2200 0 0 {name=l_MPPT1_500_2200 sig_type=std_logic lab=sel_d}
+C {devices/lab_pin.sym} 540 2230 0 0 {name=l_MPPT1_540_2230 sig_type=std_logic lab=p_t}
+C {devices/lab_pin.sym} 540 2200 0 0 {name=l_MPPT1_540_2200 sig_type=std_logic lab=VDD}
+T {NAND2} 560 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 2200 0 0 {name=MNPT0
+L=0.15
+W=3
+nf=1
+mult=1
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 2170 0 0 {name=l_MNPT0_960_2170 sig_type=std_logic lab=p_t}
+C {devices/lab_pin.sym} 920 2200 0 0 {name=l_MNPT0_920_2200 sig_type=std_logic lab=te}
+C {devices/lab_pin.sym} 960 2230 0 0 {name=l_MNPT0_960_2230 sig_type=std_logic lab=pt_n}
+C {devices/lab_pin.sym} 960 2200 0 0 {name=l_MNPT0_960_2200 sig_type=std_logic lab=VSS}
+T {NAND2, series stack} 980 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 2200 0 0 {name=MNPT1
+L=0.15
+W=3
+nf=1
+mult=1
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 2170 0 0 {name=l_MNPT1_1380_2170 sig_type=std_logic lab=pt_n}
+C {devices/lab_pin.sym} 1340 2200 0 0 {name=l_MNPT1_1340_2200 sig_type=std_logic lab=sel_d}
+C {devices/lab_pin.sym} 1380 2230 0 0 {name=l_MNPT1_1380_2230 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1380 2200 0 0 {name=l_MNPT1_1380_2200 sig_type=std_logic lab=VSS}
+T {NAND2, series stack} 1400 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2300 0 0 {name=MPPR0
+L=0.15
+W=6
+nf=1
+mult=1
+ad=1.74
+as=1.74
+pd=12.58
+ps=12.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -820,46 +896,27 @@ C {devices/lab_pin.sym} 120 2270 0 0 {name=l_MPPR0_120_2270 sig_type=std_logic l
 C {devices/lab_pin.sym} 80 2300 0 0 {name=l_MPPR0_80_2300 sig_type=std_logic lab=te}
 C {devices/lab_pin.sym} 120 2330 0 0 {name=l_MPPR0_120_2330 sig_type=std_logic lab=p_r}
 C {devices/lab_pin.sym} 120 2300 0 0 {name=l_MPPR0_120_2300 sig_type=std_logic lab=VDD}
-T {VREP on while armed is low and the delayed early window is over} 140 2340 0 0 0.2 0.2 {}
+T {NAND2, VREP PMOS gate driver, twin of the VTEST one} 140 2340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 2300 0 0 {name=MPPR1
 L=0.15
-W=2
+W=6
 nf=1
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
+ad=1.74
+as=1.74
+pd=12.58
+ps=12.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 2270 0 0 {name=l_MPPR1_540_2270 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 2300 0 0 {name=l_MPPR1_500_2300 sig_type=std_logic lab=armed_b}
+C {devices/lab_pin.sym} 500 2300 0 0 {name=l_MPPR1_500_2300 sig_type=std_logic lab=sel_b}
 C {devices/lab_pin.sym} 540 2330 0 0 {name=l_MPPR1_540_2330 sig_type=std_logic lab=p_r}
 C {devices/lab_pin.sym} 540 2300 0 0 {name=l_MPPR1_540_2300 sig_type=std_logic lab=VDD}
-T {NAND3} 560 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 2300 0 0 {name=MPPR2
-L=0.15
-W=2
-nf=1
-mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 960 2270 0 0 {name=l_MPPR2_960_2270 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 2300 0 0 {name=l_MPPR2_920_2300 sig_type=std_logic lab=we_5}
-C {devices/lab_pin.sym} 960 2330 0 0 {name=l_MPPR2_960_2330 sig_type=std_logic lab=p_r}
-C {devices/lab_pin.sym} 960 2300 0 0 {name=l_MPPR2_960_2300 sig_type=std_logic lab=VDD}
-T {NAND3} 980 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2400 0 0 {name=MNPR0
+T {NAND2} 560 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 2300 0 0 {name=MNPR0
 L=0.15
 W=3
 nf=1
@@ -873,12 +930,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 2370 0 0 {name=l_MNPR0_120_2370 sig_type=std_logic lab=p_r}
-C {devices/lab_pin.sym} 80 2400 0 0 {name=l_MNPR0_80_2400 sig_type=std_logic lab=te}
-C {devices/lab_pin.sym} 120 2430 0 0 {name=l_MNPR0_120_2430 sig_type=std_logic lab=pr_s0}
-C {devices/lab_pin.sym} 120 2400 0 0 {name=l_MNPR0_120_2400 sig_type=std_logic lab=VSS}
-T {NAND3, series stack} 140 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 2400 0 0 {name=MNPR1
+C {devices/lab_pin.sym} 960 2270 0 0 {name=l_MNPR0_960_2270 sig_type=std_logic lab=p_r}
+C {devices/lab_pin.sym} 920 2300 0 0 {name=l_MNPR0_920_2300 sig_type=std_logic lab=te}
+C {devices/lab_pin.sym} 960 2330 0 0 {name=l_MNPR0_960_2330 sig_type=std_logic lab=pr_n}
+C {devices/lab_pin.sym} 960 2300 0 0 {name=l_MNPR0_960_2300 sig_type=std_logic lab=VSS}
+T {NAND2, series stack} 980 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 2300 0 0 {name=MNPR1
 L=0.15
 W=3
 nf=1
@@ -892,27 +949,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 2370 0 0 {name=l_MNPR1_540_2370 sig_type=std_logic lab=pr_s0}
-C {devices/lab_pin.sym} 500 2400 0 0 {name=l_MNPR1_500_2400 sig_type=std_logic lab=armed_b}
-C {devices/lab_pin.sym} 540 2430 0 0 {name=l_MNPR1_540_2430 sig_type=std_logic lab=pr_s1}
-C {devices/lab_pin.sym} 540 2400 0 0 {name=l_MNPR1_540_2400 sig_type=std_logic lab=VSS}
-T {NAND3, series stack} 560 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 2400 0 0 {name=MNPR2
-L=0.15
-W=3
-nf=1
-mult=1
-ad=0.87
-as=0.87
-pd=6.58
-ps=6.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 960 2370 0 0 {name=l_MNPR2_960_2370 sig_type=std_logic lab=pr_s1}
-C {devices/lab_pin.sym} 920 2400 0 0 {name=l_MNPR2_920_2400 sig_type=std_logic lab=we_5}
-C {devices/lab_pin.sym} 960 2430 0 0 {name=l_MNPR2_960_2430 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 960 2400 0 0 {name=l_MNPR2_960_2400 sig_type=std_logic lab=VSS}
-T {NAND3, series stack} 980 2440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1380 2270 0 0 {name=l_MNPR1_1380_2270 sig_type=std_logic lab=pr_n}
+C {devices/lab_pin.sym} 1340 2300 0 0 {name=l_MNPR1_1340_2300 sig_type=std_logic lab=sel_b}
+C {devices/lab_pin.sym} 1380 2330 0 0 {name=l_MNPR1_1380_2330 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1380 2300 0 0 {name=l_MNPR1_1380_2300 sig_type=std_logic lab=VSS}
+T {NAND2, series stack} 1400 2340 0 0 0.2 0.2 {}

@@ -32,22 +32,22 @@ Two commands do everything, set-up included:
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=tt` | runs the whole slice on transistors with a 64-frame PRBS7 pattern at 1 mV pulses and prints the decoded bits and the errors (CORNER is tt, ss or ff; TRIM sets the code, 32 by default) |
-| `bash .ci/run` | installs the packages, builds every netlist from source, runs the tcltest suite and `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make sim CORNER=tt` | builds the netlists and runs the whole slice on transistors with a 64-frame PRBS7 pattern at 1 mV pulses, 1 ns PPM shift and 10 ns frame, then prints the decoded bits and the bit errors (CORNER is tt, ss or ff; CODE sets the trim code, 32 by default) |
+| `make check` | builds the netlists, runs the tcltest suite, runs `signoff run` on each configuration in signoff/ and prints signoff/pending; `.ci/run` installs the packages and then calls it |
 
 Other targets:
 
 | Command | What it does |
 |---|---|
-| `make trim SEED=3 CORNER=tt` | the tester's search on transistors: SAR on the trim code, bisection of the test level to 20 uV, the code and the offsets before and after trim |
+| `make trim SEED=3 CORNER=tt` | the tester's search on transistors: the code, the offsets before and after trim, and the normal-mode offset at the code found |
 | `make bench DECK=benches/NAME.sp CORNER=tt` | one bench at one corner, outside sign-off |
-| `make test` | the tcltest suite |
-| `make check` | the tests and sign-off, as CI runs them |
+| `make test` | the tcltest suite alone |
+| `tclsh model/noise.tcl tt` | the noise estimate alone |
 
 ## Tools
 
-The project needs ngspice, xschem, tclsh with tcllib, GNU make, and the
-SKY130 kit under `PDK_ROOT` (sky130A). Sign-off is the `signoff` command,
+The project needs ngspice, xschem, tclsh with tcllib and tcltest, GNU make,
+and the SKY130 kit under `PDK_ROOT` (sky130A). Sign-off is the `signoff` command,
 which the project does not contain. `signoff run signoff/whaslice.toml` runs
 every bench at the corners and mismatch samples of the locked limits and
 judges each figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
@@ -62,7 +62,7 @@ prints.
 | spice/ | SPICE above the leaves (whaslice_core, whaslice) |
 | benches/ | ngspice decks, one per bench, and the tester fixture |
 | tester/ | the tester's search in Tcl, corner headers |
-| model/ | noise estimate |
+| model/ | noise estimate (the real-number model is not built yet) |
 | signoff/ | sign-off configuration, copy of the locked limits, pending list |
 | doc/ | datasheet, design review, design notes |
 | tests/ | tcltest suite, cases and planted faults |
