@@ -1,4 +1,4 @@
-frames: integrator and decision waveforms over frames 5 to 7 at 1 mV pulses
+frames: integrator and decision waveforms over frames 5 to 8 at 1 mV pulses
 .include $ROOT/spice/whaslice.spice
 .include $ROOT/benches/tester.inc
 

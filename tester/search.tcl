@@ -172,8 +172,14 @@ proc search::pick {first first_trip second second_trip} {
     list $first $first_trip
 }
 
+# The larger magnitude of a code's test-mode and normal-mode trip points
+proc search::worst {trip_test trip_normal} {
+    expr {max(abs($trip_test), abs($trip_normal))}
+}
+
 proc search::trim {measure} {
     variable lsb
+    variable resolution
     variable codes
     variable mid_code
     set warnings {}
@@ -219,6 +225,29 @@ proc search::trim {measure} {
     set normal [bisect $measure normal normal $code $trip_test $lsb]
     set trip_normal [dict get $normal trip]
 
+    # THE OTHER CODE, WHERE THE MODE DIFFERENCE FAVOURS IT
+    # The normal-mode trip sits a nearly fixed mode difference away from the
+    # test-mode one. Where the other code's predicted worst magnitude is
+    # smaller, its normal-mode trip is measured and the smaller worst kept.
+    if {$code == $code_sar} {
+        lassign [list $neighbour $trip_neighbour] other trip_other
+    } else {
+        lassign [list $code_sar $trip_sar] other trip_other
+    }
+    set difference [expr {$trip_normal - $trip_test}]
+    set kept [worst $trip_test $trip_normal]
+    if {$other ne "" && [worst $trip_other [expr {$trip_other + $difference}]] + $resolution < $kept} {
+        set normal_other [bisect $measure normal_other normal $other \
+                              [expr {$trip_other + $difference}] $lsb]
+        set trip_normal_other [dict get $normal_other trip]
+        if {[worst $trip_other $trip_normal_other] < $kept} {
+            set code $other
+            set trip_test $trip_other
+            set trip_normal $trip_normal_other
+            set normal $normal_other
+        }
+    }
+
     set pinned {}
     foreach {name result} [list "untrimmed trip" $before "trip at code $code_sar" $at_sar \
                                "trip at code $neighbour" $at_neighbour "normal-mode trip" $normal] {
@@ -230,7 +259,7 @@ proc search::trim {measure} {
     dict create code $code code_sar $code_sar neighbour $neighbour \
         offset_before $offset_before trip_sar $trip_sar trip_neighbour $trip_neighbour \
         trip_test $trip_test trip_normal $trip_normal \
-        offset_after [expr {max(abs($trip_test), abs($trip_normal))}] \
+        offset_after [worst $trip_test $trip_normal] \
         lsb_measured $step warnings $warnings pinned $pinned
 }
 

@@ -8,20 +8,23 @@ set cases [file join $root tests cases]
 # STAND-IN MEASUREMENT
 # A stand-in for the slice: a comparator whose trip point at code k is
 # offset - (k - 32) x lsb. Sign -1 swaps the trim's direction.
-proc standin {offset lsb sign phase mode code level} {
+proc standin {offset lsb sign difference phase mode code level} {
     global standin_steps
     incr standin_steps
     set trip [expr {$offset - $sign * ($code - 32) * $lsb}]
+    if {$mode eq "normal"} {
+        set trip [expr {$trip + $difference}]
+    }
     expr {$level < $trip ? 8 : ($level > $trip ? 0 : 4)}
 }
 
-proc run_standin {offset lsb {sign 1} {search_lsb 0.28e-3}} {
+proc run_standin {offset lsb {sign 1} {search_lsb 0.28e-3} {difference 0.0}} {
     global standin_steps
     set standin_steps 0
     set saved $search::lsb
     set search::lsb $search_lsb
     try {
-        set result [search::trim [list standin $offset $lsb $sign]]
+        set result [search::trim [list standin $offset $lsb $sign $difference]]
     } finally {
         set search::lsb $saved
     }
@@ -147,18 +150,42 @@ test pick-1.5 {without a neighbour the first code stays} -body {
 } -result {63 0.5e-3}
 
 # BISECTION
+test worst-1.1 {the worst of a code is the larger magnitude, normal larger} -body {
+    search::worst 0.10e-3 -0.25e-3
+} -result 0.00025
+
+test worst-1.2 {the worst of a code is the larger magnitude, test larger} -body {
+    search::worst -0.25e-3 0.10e-3
+} -result 0.00025
+
+# A stand-in whose normal-mode trip sits 0.22 mV below its test-mode trip.
+# Offset 1.70 mV with a 0.28 mV LSB puts code 38 at +0.02 mV in test mode but
+# -0.20 mV in normal mode, and code 39 at -0.26 and -0.48 mV, so the test-mode
+# choice stays. Offset 1.90 mV puts code 38 at +0.22 and 0.00 mV and code 39
+# at -0.06 and -0.28 mV: the test-mode choice is 39, and the mode difference
+# makes 38 the better code.
+test search-3.1 {a mode difference that favours the other code moves the choice} -body {
+    set result [run_standin 1.90e-3 0.28e-3 1 0.28e-3 -0.22e-3]
+    list [dict get $result code] [expr {[dict get $result offset_after] < 0.23e-3}] [dict get $result steps]
+} -result {38 1 31}
+
+test search-3.2 {a mode difference that does not favour the other code leaves the choice} -body {
+    set result [run_standin 1.70e-3 0.28e-3 1 0.28e-3 -0.22e-3]
+    list [dict get $result code] [dict get $result steps]
+} -result {38 26}
+
 test bisect-1.1 {a known trip is found to the resolution} -body {
-    set result [search::bisect [list standin 0.123e-3 0.28e-3 1] before test 32 0.0 0.28e-3]
+    set result [search::bisect [list standin 0.123e-3 0.28e-3 1 0.0] before test 32 0.0 0.28e-3]
     list [expr {abs([dict get $result trip] - 0.123e-3) <= 10e-6}] [dict get $result pinned]
 } -result {1 none}
 
 test bisect-1.2 {a trip beyond every move is pinned at the far edge} -body {
-    set result [search::bisect [list standin 5e-3 0.28e-3 1] before test 32 0.0 0.28e-3]
+    set result [search::bisect [list standin 5e-3 0.28e-3 1 0.0] before test 32 0.0 0.28e-3]
     list [format %.2e [dict get $result trip]] [dict get $result pinned] [dict get $result moves]
 } -result {1.96e-03 high 3}
 
 test bisect-1.3 {a trip below the bracket moves it down} -body {
-    set result [search::bisect [list standin -0.7e-3 0.28e-3 1] before test 32 0.0 0.28e-3]
+    set result [search::bisect [list standin -0.7e-3 0.28e-3 1 0.0] before test 32 0.0 0.28e-3]
     list [expr {abs([dict get $result trip] + 0.7e-3) <= 10e-6}] [dict get $result moves]
 } -result {1 1}
 
