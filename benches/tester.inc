@@ -8,7 +8,7 @@
 * Each channel is deskewed as a tester does: its ideal edges lead by the
 * buffer delay that each rising and falling edge shows at tt with the slice's
 * pin loads, so the buffered edges fall on the frame times of the timing table.
-.param win_e_rise=148p win_e_fall=134p win_l_rise=91p win_l_fall=107p
+.param win_e_rise=81p win_e_fall=104p win_l_rise=67p win_l_fall=94p
 .param strobe_rise=80p strobe_fall=104p rst_rise=126p rst_fall=124p
 .param edge=50p
 .param period=10n
