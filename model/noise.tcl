@@ -1,8 +1,6 @@
-# Input-referred noise of the window difference, estimated from .noise.
-#
 # ngspice has no periodic noise analysis and its devices are silent in
-# transient, so each term below is a stationary .noise spectrum weighted by the
-# window that the slice applies to it, or a sampled kT/C term.
+# transient, so every term here is an estimate: a stationary .noise spectrum
+# weighted by the window that the slice applies to it, or a sampled kT/C term.
 
 source [file join [file dirname [info script]] .. tester corner.tcl]
 
@@ -47,6 +45,11 @@ proc noise::integrate {spectrum weight} {
     return $total
 }
 
+# Tcl reads nan and inf as doubles, which ngspice can write
+proc noise::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
+}
+
 # Reads ngspice wrdata output of one real vector: lines of "frequency value".
 proc noise::read_spectrum {path} {
     if {![file exists $path]} {
@@ -56,8 +59,7 @@ proc noise::read_spectrum {path} {
     set pairs {}
     foreach line [split [read $in] \n] {
         if {[string trim $line] eq ""} continue
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
-            || ![string is double -strict [lindex $line 1]]} {
+        if {[llength $line] != 2 || ![finite [lindex $line 0]] || ![finite [lindex $line 1]]} {
             close $in
             error "unreadable line in $path: $line"
         }

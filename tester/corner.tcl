@@ -1,5 +1,3 @@
-# Writes the model header of one corner for the standalone make targets.
-
 namespace eval corner {
     variable table {
         tt      {process tt vdd 1.8 temp 27  res nom  cap nom}

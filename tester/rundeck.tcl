@@ -1,6 +1,3 @@
-# Runs one bench deck at one corner outside signoff, with the same model
-# sections and cell netlists, in its own folder under build/bench.
-
 source [file join [file dirname [info script]] corner.tcl]
 
 proc rundeck {deck corner seed {overrides {}}} {

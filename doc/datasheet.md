@@ -45,9 +45,11 @@ while RST is high. DOUT holds its value until the next strobe, and the counter
 takes it at the next rise of WIN_E.
 
 In test mode the mux connects VTEST to the transconductor from the rise of RST
-to the dump gap and VREP from there to the next rise of RST. The changeover
-runs behind the same four-stage delay as the window switches, so VREP connects
-after the early window switch has closed.
+to the dump gap and VREP from there to the next rise of RST. The changeover in
+the gap runs behind the same delay chain as the window switches, so VREP
+connects after the early window switch has closed. At both changeovers the
+new source is connected before the old one is let go, so each switch shares
+its channel charge with a held input.
 
 ## Characteristics
 
@@ -61,8 +63,18 @@ and at its neighbour by bisection to 20 uV, and keeps the code with the
 smaller trip point. The step between those two trip points is the part's LSB,
 which the search then uses to bracket the untrimmed trip point at code 32.
 Last, it bisects the normal-mode trip point at the code found, with the level
-carried by VDET in the early window. The offset after trim is the larger of
-the test-mode and normal-mode magnitudes.
+carried by VDET in the early window. Where the difference between the two
+modes makes the other code's larger magnitude smaller, it measures that code's
+normal-mode trip point too and keeps the better code, in 31 steps instead of
+26. The offset after trim is the larger of the test-mode and normal-mode
+magnitudes.
+
+![Frames 5 to 8 at tt](frames_tt.png)
+
+The figure shows four frames of the PRBS7 pattern at 1 mV pulses, at tt and
+code 32, on the schematic (the frames deck, drawn by plot_frames.py in this
+folder). The integrator difference swings by tens of millivolts while the
+switches move, and settles to about 2 mV of the right sign before the strobe.
 
 ## Changes from the plan
 
@@ -82,6 +94,12 @@ the test-mode and normal-mode magnitudes.
 - The DAC unit is 0.9 um wide against the 1.5 um replica unit in the bias,
   and a fixed two-unit sink on the late side centres the trim range on the
   systematic early-late difference.
+- The test mux connects the new source before it disconnects the old one.
+  With the old source let go first, the switch charge kicked the
+  transconductor input by up to 68 mV and left 1.5 to 1.8 mV between test
+  mode and normal mode.
+- The trim search takes the LSB from the two codes it measures, and weighs the
+  mode difference when it picks between them.
 - The tester fixture deskews each channel, as a tester does, so that the pins
   carry the frame times at typical.
 
