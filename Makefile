@@ -62,5 +62,6 @@ check: cells
 
 # TESTER'S TRIM SEARCH
 # make trim CORNER=tt SEED=3, with DECODE=1 to follow it with the pattern
+.PHONY: trim
 trim: cells
 	tclsh tester/trim.tcl $(if $(DECODE),-decode) $(CORNER) $(SEED)

@@ -52,7 +52,9 @@ names.
      - Normal-mode bisection in ``trim`` on the 6 seeds and in
        ``decode_trimmed`` at every corner; ``integrator`` prints the
        test-mode against normal-mode difference at every corner (row
-       mode_difference) and the test-path gain.
+       mode_difference: 0.006 mV at tt and ff_hot, 0.052 mV at ss_cold, open)
+       and the test-path gain. With mismatch the difference moves by up to
+       about 0.25 mV, so two of the six seeds miss the after-trim row.
    * - R4
      - A start-up bench that compares the bias with its own late value passes
        a start-up that never fires.

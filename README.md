@@ -75,7 +75,9 @@ Other targets:
 ## Tools
 
 The project needs ngspice, xschem, tclsh with tcllib and tcltest, GNU make,
-and the SKY130 kit under `PDK_ROOT` (sky130A). Sign-off is the `signoff` command,
+and the SKY130 kit under `PDK_ROOT` (sky130A). Every package that the
+specification names is served here, so none is replaced. The frame plot in
+doc/ is drawn with Python's matplotlib, which only that plot needs. Sign-off is the `signoff` command,
 which the project does not contain. `signoff run signoff/whaslice.toml` runs
 every bench at the corners and mismatch samples of the locked limits and
 judges each figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
