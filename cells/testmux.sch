@@ -73,13 +73,13 @@ C {devices/lab_pin.sym} 960 -800 2 0 {name=l12 sig_type=std_logic lab=VSS}
 T {test level TG} 880 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -800 0 0 {name=MPT
 L=0.35
-W=8
+W=4
 nf=2
 mult=1
-ad=1.16
-as=1.16
-pd=8.58
-ps=8.58
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
 nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1380 -830 2 0 {name=l13 sig_type=std_logic lab=VTEST}
 C {devices/lab_pin.sym} 1380 -770 2 0 {name=l14 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1340 -800 0 0 {name=l15 sig_type=std_logic lab=p_t}
 C {devices/lab_pin.sym} 1380 -800 2 0 {name=l16 sig_type=std_logic lab=VDD}
-T {test level TG} 1300 -750 0 0 0.2 0.2 {}
+T {test level TG, PMOS 4 um: less changeover charge and less of its mismatch, at a test-path gain near 0.7} 1300 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1780 -800 0 0 {name=MNR
 L=0.15
 W=1
@@ -111,13 +111,13 @@ C {devices/lab_pin.sym} 1800 -800 2 0 {name=l20 sig_type=std_logic lab=VSS}
 T {replica level TG} 1720 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -800 0 0 {name=MPR
 L=0.35
-W=8
+W=4
 nf=2
 mult=1
-ad=1.16
-as=1.16
-pd=8.58
-ps=8.58
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
 nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 2220 -830 2 0 {name=l21 sig_type=std_logic lab=VREP}
 C {devices/lab_pin.sym} 2220 -770 2 0 {name=l22 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 2180 -800 0 0 {name=l23 sig_type=std_logic lab=p_r}
 C {devices/lab_pin.sym} 2220 -800 2 0 {name=l24 sig_type=std_logic lab=VDD}
-T {replica level TG} 2140 -750 0 0 0.2 0.2 {}
+T {replica level TG, PMOS 4 um: less changeover charge and less of its mismatch, at a test-path gain near 0.7} 2140 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -540 0 0 {name=CT model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -570 0 0 {name=l25 sig_type=std_logic lab=VTEST}
 C {devices/lab_pin.sym} 100 -510 0 0 {name=l26 sig_type=std_logic lab=VSS}
