@@ -52,9 +52,10 @@ names.
      - Normal-mode bisection in ``trim`` on the 6 seeds and in
        ``decode_trimmed`` at every corner; ``integrator`` prints the
        test-mode against normal-mode difference at every corner (row
-       mode_difference: 0.006 mV at tt and ff_hot, 0.052 mV at ss_cold, open)
-       and the test-path gain. With mismatch the difference moves by up to
-       about 0.25 mV, so two of the six seeds miss the after-trim row.
+       mode_difference: 0.008 mV at tt, 0.044 mV at ss_cold, 0.021 mV at
+       ff_hot) and the test-path gain (0.71 at tt, 0.60 at ss_cold). With
+       mismatch the difference moves by up to about 0.4 mV, so two of the six
+       seeds miss the after-trim row.
    * - R4
      - A start-up bench that compares the bias with its own late value passes
        a start-up that never fires.

@@ -53,16 +53,16 @@ its channel charge with a held input.
 
 ## Characteristics
 
-Every figure below comes from the schematic (no layout is drawn yet), in the sign-off run `signoff run signoff/whaslice.toml` of 2026-12-20 on commit 73df427, at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 85 C) and, where a row says so, on six mismatch seeds at tt. That run ended SIGNOFF FAIL only because the offset after trim was not yet in signoff/pending; every row that is missed or not built stands there with its reason. Only a last line of SIGNOFF PASS is signed off.
+Every figure below comes from the schematic (no layout is drawn yet), in the sign-off run `signoff run signoff/whaslice.toml` of 2026-12-20 on commit f02f8b3, made by `.ci/run` in a clean clone, at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 85 C) and, where a row says so, on six mismatch seeds at tt. That run ended SIGNOFF OPEN: every row that is missed or not built stands in signoff/pending with its reason. Only a last line of SIGNOFF PASS is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Bit errors, 64-frame pattern at 1 mV pulses, trim code at mid-scale | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors, 64-frame pattern at 1 mV pulses, trimmed at each corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Input-referred offset after trim, magnitude | at most 0.2 | 0.225 | mV | tt sample 5 | 0.0562 | 0.225 | missed on the schematic |
-| Input-referred offset before trim (mid-scale code), magnitude | no limit | 1.1521 | mV | tt sample 1 | 0.7976 | 3.5177 | measured on the schematic (stretch) |
-| Trim range input-referred, the smaller half-span about mid-scale | at least 8 | 9.2295 | mV | ss_cold | 9.2295 | 14.039 | met on the schematic |
-| Decision valid after the late window closes, 1 mV pulse | at most 2.5 | 1.2658 | ns | ss_cold temp=-40 | 0.97827 | 1.2658 | met on the schematic |
+| Input-referred offset after trim, magnitude | at most 0.2 | 0.2156 | mV | tt sample 3 | 0.0563 | 0.2156 | missed on the schematic |
+| Input-referred offset before trim (mid-scale code), magnitude | no limit | 1.1559 | mV | tt sample 1 | 0.8955 | 3.739 | measured on the schematic (stretch) |
+| Trim range input-referred, the smaller half-span about mid-scale | at least 8 | 10.626 | mV | ss_cold | 10.626 | 15.285 | met on the schematic |
+| Decision valid after the late window closes, 1 mV pulse | at most 2.5 | 1.2658 | ns | ss_cold temp=-40 | 0.97826 | 1.2658 | met on the schematic |
 | Average power at 100 Mframe/s, test mode off | at most 0.5 | 0.38471 | mW | tt | 0.38471 | 0.38471 | met on the schematic |
 | Bias settled to 5% after the supply ramp | at most 2 | 1.159 | us | ss_cold | 0.857 | 1.159 | met on the schematic |
 | Input-referred noise of the window difference, estimated from .noise | at most 300 | 325.9 | uV | tt | 242.6 | 325.9 | missed on the schematic (stretch) |
@@ -73,13 +73,13 @@ Every figure below comes from the schematic (no layout is drawn yet), in the sig
 | Counter setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Counter hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Counter violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Input-referred zero-input integrator difference at code 32, no mismatch | at most 0.2 | 0.094118 | mV | tt | 0.094118 | 0.094118 | met on the schematic |
-| Zero-input difference at code 32 at the supply ends, printed at every corner | no limit | 0.073152 | mV | tt vdd=1.7 | 0.073152 | 1.2695 | measured on the schematic (stretch) |
-| Gain of a 1 mV level in the early window against the late window | at most 2 | 6.9134 | % | ff_hot | 1.2237 | 6.9134 | missed on the schematic |
-| Test-mode against normal-mode zero-input difference at code 32, input-referred | at most 0.05 | 0.052252 | mV | ss_cold | 0.0061483 | 0.052252 | missed on the schematic |
+| Input-referred zero-input integrator difference at code 32, no mismatch | at most 0.2 | 0.094011 | mV | tt | 0.094011 | 0.094011 | met on the schematic |
+| Zero-input difference at code 32 at the supply ends, printed at every corner | no limit | 0.07279 | mV | tt vdd=1.7 | 0.07279 | 1.2681 | measured on the schematic (stretch) |
+| Gain of a 1 mV level in the early window against the late window | at most 2 | 6.8364 | % | ff_hot | 0.4529 | 6.8364 | missed on the schematic |
+| Test-mode against normal-mode zero-input difference at code 32, input-referred | at most 0.05 | 0.043577 | mV | ss_cold | 0.0079606 | 0.043577 | met on the schematic |
 | Largest window, dump or reset switch resistance at 1.2 V | at most 1000 | 845.99 | ohm | ss_cold | 845.99 | 845.99 | met on the schematic |
-| Share of a bit-0 pulse that ends on the early capacitor | at least 95 | 100.56 | % | ss_cold | 100.56 | 100.56 | met on the schematic |
-| Time constant of the VDET path into the transconductor input | at most 30 | 75.11 | ps | ss_cold | 75.11 | 75.11 | missed on the schematic |
+| Share of a bit-0 pulse that ends on the early capacitor | at least 95 | 101.3 | % | ss_cold | 101.3 | 101.3 | met on the schematic |
+| Time constant of the VDET path into the transconductor input | at most 30 | 73.98 | ps | ss_cold | 73.98 | 73.98 | missed on the schematic |
 | Headroom of the transconductor's mirror input node | at least 0 | 0.29648 | V | ss_cold | 0.29648 | 0.5109 | met on the schematic |
 | DAC step from code 31 to 32 in LSB, six mismatch seeds | no limit | 1.0972 |  | tt sample 1 | 0.79363 | 1.0972 | measured on the schematic (stretch) |
 
@@ -122,10 +122,12 @@ switches move, and settles to about 2 mV of the right sign before the strobe.
 - The DAC unit is 0.9 um wide against the 1.5 um replica unit in the bias,
   and a fixed two-unit sink on the late side centres the trim range on the
   systematic early-late difference.
-- The test mux connects the new source before it disconnects the old one.
-  With the old source let go first, the switch charge kicked the
-  transconductor input by up to 68 mV and left 1.5 to 1.8 mV between test
-  mode and normal mode.
+- The test mux connects the new source before it disconnects the old one,
+  with 4 um switches. With the old source let go first, the switch charge
+  kicked the transconductor input by up to 68 mV and left 1.5 to 1.8 mV
+  between test mode and normal mode. The test-path gain is 0.71 at tt, so the
+  tester needs about 1.4 times the level on VTEST to move the decision as far
+  as a level on VDET does.
 - The trim search takes the LSB from the two codes it measures, and weighs the
   mode difference when it picks between them.
 - The tester fixture deskews each channel, as a tester does, so that the pins
