@@ -74,7 +74,7 @@ proc noise::read_spectrum {path} {
 
 # DECK
 proc noise::deck {header netlist dir} {
-    set text [string map [list @HEADER@ [file normalize $header] @NETLIST@ [file normalize $netlist] @CELLS@ [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] @DIR@ $dir] {noise of the transconductor and the trim DAC
+    set text [string map [list @HEADER@ [file normalize $header] @NETLIST@ [file normalize $netlist] @CELLS@ [corner::cell_library] @DIR@ $dir] {noise of the transconductor and the trim DAC
 .include @HEADER@
 .include @NETLIST@
 .include @CELLS@
@@ -155,15 +155,12 @@ print integration_time comparator_gm
 proc noise::run {header netlist dir} {
     variable boltzmann
     variable window
-    variable dac_time
 
     file mkdir $dir
     set out [open [file join $dir noise.sp] w]
     puts $out [deck $header $netlist [file normalize $dir]]
     close $out
-    set init [open [file join $dir .spiceinit] w]
-    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $init
+    corner::spiceinit $dir
 
     set here [pwd]
     cd $dir

@@ -25,6 +25,18 @@ proc corner::get {name} {
     dict merge [dict get $table $name] $entry
 }
 
+# The kit's standard cells, which the tester fixture uses as clock drivers
+proc corner::cell_library {} {
+    file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice
+}
+
+# Every run folder gets the kit's compatibility mode and one thread
+proc corner::spiceinit {dir} {
+    set init [open [file join $dir .spiceinit] w]
+    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $init
+}
+
 # The combined library's sections as plain includes, because a .lib call
 # costs about 12 s of parsing per run.
 proc corner::header {name {seed 0}} {

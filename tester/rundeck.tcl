@@ -12,8 +12,7 @@ proc rundeck {deck corner seed {overrides {}}} {
     set out [open [file join $dir run.sp] w]
     puts $out [lindex $lines 0]
     puts $out [corner::header $corner $seed]
-    set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    puts $out ".include $cells"
+    puts $out ".include [corner::cell_library]"
     foreach netlist [lsort [glob -nocomplain build/xschem/*.spice spice/whaslice_core.spice]] {
         puts $out ".include [file normalize $netlist]"
     }
@@ -27,9 +26,7 @@ proc rundeck {deck corner seed {overrides {}}} {
     puts $out $body
     close $out
 
-    set init [open [file join $dir .spiceinit] w]
-    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $init
+    corner::spiceinit $dir
 
     cd $dir
     set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]

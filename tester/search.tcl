@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] corner.tcl]
+
 namespace eval search {
     variable lsb 0.30e-3
     variable resolution 20e-6
@@ -314,9 +316,7 @@ proc search::open_session {run_dir deck} {
     set dir [file normalize $run_dir]
     set steps {}
 
-    set init [open [file join $dir .spiceinit] w]
-    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $init
+    corner::spiceinit $dir
 
     set log [open [file join $dir ngspice.log] w]
     set step_log [open [file join $dir steps.log] w]

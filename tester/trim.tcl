@@ -75,7 +75,7 @@ if {[info exists env(SIGNOFF_HEADER)]} {
     }
 }
 file mkdir $run_dir
-set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set cells [corner::cell_library]
 set fixture [file join $root benches tester.inc]
 set deck [file join $run_dir search.sp]
 file delete [file join $run_dir steps.log]

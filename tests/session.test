@@ -38,7 +38,7 @@ proc standin_session {name seed offset lsb} {
     set deck [file join $dir search.sp]
     search::write_deck $deck $header [standin_netlist $name $offset $lsb] \
         [file join $cases standin_whaslice.spice] \
-        [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] \
+        [corner::cell_library] \
         [file join $root benches tester.inc]
     set search::tstep 100p
     search::open_session $dir $deck
