@@ -32,14 +32,14 @@ C {devices/lab_pin.sym} 120 -800 2 0 {name=l4 sig_type=std_logic lab=VSS}
 T {tail, sets the regeneration current} 40 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 -800 0 0 {name=M1
 L=0.5
-W=4
+W=8
 nf=2
 mult=1
-ad=0.58
-as=1.16
-pd=4.58
-ps=9.16
-nrd=0.0725 nrs=0.0725
+ad=1.16
+as=2.32
+pd=8.58
+ps=17.16
+nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -48,17 +48,17 @@ C {devices/lab_pin.sym} 540 -830 2 0 {name=l5 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 540 -770 2 0 {name=l6 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 500 -800 0 0 {name=l7 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 540 -800 2 0 {name=l8 sig_type=std_logic lab=VSS}
-T {input pair, 5 mV sigma} 460 -750 0 0 0.2 0.2 {}
+T {input pair, 2 x 4 um: noise and 3.5 mV sigma} 460 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 -800 0 0 {name=M2
 L=0.5
-W=4
+W=8
 nf=2
 mult=1
-ad=0.58
-as=1.16
-pd=4.58
-ps=9.16
-nrd=0.0725 nrs=0.0725
+ad=1.16
+as=2.32
+pd=8.58
+ps=17.16
+nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 960 -830 2 0 {name=l9 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 960 -770 2 0 {name=l10 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 920 -800 0 0 {name=l11 sig_type=std_logic lab=INM}
 C {devices/lab_pin.sym} 960 -800 2 0 {name=l12 sig_type=std_logic lab=VSS}
-T {input pair, 5 mV sigma} 880 -750 0 0 0.2 0.2 {}
+T {input pair, 2 x 4 um: noise and 3.5 mV sigma} 880 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 -800 0 0 {name=M3
 L=0.15
 W=2

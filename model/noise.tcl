@@ -73,8 +73,34 @@ proc noise::read_spectrum {path} {
 }
 
 # DECK
+# The comparator's tail and input pair, copied from its own subcircuit so that
+# their drains can be held: ngspice cannot tie a source to a node inside an
+# instance. Continuation lines are joined first.
+proc noise::comparator_front {netlist} {
+    set in [open $netlist]
+    set text [string map [list "\n+" " "] [read $in]]
+    close $in
+    if {![regexp -nocase {\n\.subckt\s+comparator\s[^\n]*\n(.*?)\n\.ends} $text -> body]} {
+        error "no comparator subcircuit in $netlist"
+    }
+    set devices {}
+    foreach name {XM0 XM1 XM2} {
+        if {![regexp -nocase -line "^$name\\s.*$" $body line]} {
+            error "no $name in the comparator of $netlist"
+        }
+        lappend devices $line
+    }
+    lassign $devices tail first second
+    if {![regexp -nocase {^XM0\s+tail\s+clk\s} $tail] || ![regexp -nocase {^XM1\s+xn\s+INP\s+tail\s} $first]
+            || ![regexp -nocase {^XM2\s+xp\s+INM\s+tail\s} $second]} {
+        error "the comparator's tail and pair in $netlist are not wired as expected"
+    }
+    return ".subckt comparator_front VSS clk INP INM xn xp\n[join $devices \n]\n.ends"
+}
+
 proc noise::deck {header netlist dir} {
-    set text [string map [list @HEADER@ [file normalize $header] @NETLIST@ [file normalize $netlist] @CELLS@ [corner::cell_library] @DIR@ $dir] {noise of the transconductor and the trim DAC
+    set front [comparator_front $netlist]
+    set text [string map [list @HEADER@ [file normalize $header] @NETLIST@ [file normalize $netlist] @CELLS@ [corner::cell_library] @DIR@ $dir @FRONT@ $front] {noise of the transconductor and the trim DAC
 .include @HEADER@
 .include @NETLIST@
 .include @CELLS@
@@ -120,6 +146,22 @@ xstrobe strobe_src 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 vcl cl 0 1.2
 vce ce 0 1.2
 
+* COMPARATOR PAIR HALFWAY THROUGH ITS INTEGRATION
+* Tail on, inputs at 1.2 V, both drains held where they are when the pair has
+* taken half the drop that ends the phase.
+@FRONT@
+xfront 0 vdd front_p front_m front_n front_p_drain comparator_front
+vfront_cm front_cm 0 1.2
+vfront_diff front_diff 0 dc 0 ac 1
+efront_p front_p front_cm front_diff 0 0.5
+efront_m front_m front_cm front_diff 0 -0.5
+vfront_n front_n_hold front_n 0
+vfront_p front_p_hold front_p_drain 0
+vfront_n_dc front_n_hold 0 {vdd - 0.225}
+vfront_p_dc front_p_hold 0 {vdd - 0.225}
+hfront_n front_n_current 0 vfront_n 1
+hfront_p front_p_current 0 vfront_p 1
+
 .control
 set wr_singlescale
 ac lin 1 1k 1k
@@ -132,14 +174,21 @@ setplot ac1
 noise v(late_current, early_current) vin dec 40 1k 200G
 setplot noise3
 wrdata @DIR@/dac_noise.txt onoise_spectrum
+noise v(front_p_current, front_n_current) vfront_diff dec 40 1k 200G
+setplot noise5
+wrdata @DIR@/comparator_noise.txt onoise_spectrum
+setplot ac1
+ac lin 1 1k 1k
+let comparator_transconductance = abs(v(front_p_current) - v(front_n_current))
+print comparator_transconductance
 ac lin 1 100meg 100meg
 let integrating_capacitance = 1 / (2 * pi * 100e6 * abs(v(core_e)))
 print integrating_capacitance
-save v(vdd) v(strobe) v(xcmp.xn) v(xcmp.xp) @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xcmp.xm2.msky130_fd_pr__nfet_01v8[gm]
+save v(vdd) v(strobe) v(xcmp.clk) v(xcmp.xn) v(xcmp.xp) @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xcmp.xm2.msky130_fd_pr__nfet_01v8[gm]
 tran 1p 2n 0 2p
 let drop = v(vdd)[0] - 0.45
 let half = v(vdd)[0] / 2
-meas tran strobe_at when v(strobe)=$&half rise=1
+meas tran strobe_at when v(xcmp.clk)=$&half rise=1
 meas tran integrated_at when v(xcmp.xn)=$&drop fall=1
 let integration_time = integrated_at - strobe_at
 let pair_gm = @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm] + @m.xcmp.xm2.msky130_fd_pr__nfet_01v8[gm]
@@ -173,6 +222,7 @@ proc noise::run {header netlist dir} {
         error "ngspice failed, see [file join $dir noise.log]"
     }
     foreach {name var} {gm gm integration_time integration comparator_gm comparator_gm
+                        comparator_transconductance comparator_transconductance
                         integrating_capacitance capacitor} {
         if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]} {
             error "no $name in [file join $dir noise.log]"
@@ -194,21 +244,31 @@ proc noise::run {header netlist dir} {
     # reset kT/C sampled on both capacitors
     set ktc_uv [expr {1e6 * sqrt(2.0 * $boltzmann * $temp * $capacitor) / $gain_charge}]
 
-    # Comparator pair noise integrated over its first phase, 4kT gamma / (gm T)
-    # with gamma of 2/3, then divided by the integrator gain.
+    # Comparator pair: the differential drain current noise from .noise,
+    # integrated over the first phase and referred through its transconductance.
+    # The hand formula 4kT gamma / (gm T), gamma of 2/3, is printed beside it.
+    variable integration_time $integration
     set integrator_gain [expr {$gain_charge / $capacitor}]
-    set comparator_v [expr {sqrt(4.0 * $boltzmann * $temp * (2.0 / 3.0) / ($comparator_gm * $integration))}]
+    set pair [integrate [read_spectrum [file join $dir comparator_noise.txt]] noise::box_weight_comparator]
+    set comparator_v [expr {sqrt($pair) / ($comparator_transconductance * $integration)}]
     set comparator_uv [expr {1e6 * $comparator_v / $integrator_gain}]
+    set formula_v [expr {sqrt(4.0 * $boltzmann * $temp * (2.0 / 3.0) / ($comparator_gm * $integration))}]
+    set formula_uv [expr {1e6 * $formula_v / $integrator_gain}]
 
     set total [expr {sqrt($ota_uv**2 + $dac_uv**2 + $ktc_uv**2 + $comparator_uv**2)}]
     return [dict create gm_ms [expr {1e3 * $gm}] capacitance_ff [expr {1e15 * $capacitor}] ota_uv $ota_uv dac_uv $dac_uv ktc_uv $ktc_uv \
-                comparator_uv $comparator_uv integration_ps [expr {1e12 * $integration}] \
+                comparator_uv $comparator_uv comparator_formula_uv $formula_uv integration_ps [expr {1e12 * $integration}] \
                 window_rms_uv $total]
 }
 
 proc noise::box_weight_dac {f} {
     variable dac_time
     box_weight $f $dac_time
+}
+
+proc noise::box_weight_comparator {f} {
+    variable integration_time
+    box_weight $f $integration_time
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "noise.tcl"} {
