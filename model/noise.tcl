@@ -78,7 +78,7 @@ proc noise::read_spectrum {path} {
 # instance. Continuation lines are joined first.
 proc noise::comparator_front {netlist} {
     set in [open $netlist]
-    set text [string map [list "\n+" " "] [read $in]]
+    set text [regsub -all {\n\+\s*} [read $in] " "]
     close $in
     if {![regexp -nocase {\n\.subckt\s+comparator\s[^\n]*\n(.*?)\n\.ends} $text -> body]} {
         error "no comparator subcircuit in $netlist"

@@ -48,4 +48,26 @@ test spectrum-1.3 {a short spectrum file fails} -body {
     noise::read_spectrum [file join $cases spectrum_short.txt]
 } -returnCodes error -match glob -result {*holds 3 points}
 
+test window-1.4 {white noise through the comparator phase integrates to S^2 T / 2} -body {
+    set noise::integration_time 50e-12
+    set variance [noise::integrate [flat_spectrum 1e-9] noise::box_weight_comparator]
+    expr {abs($variance / (1e-18 * 50e-12 / 2) - 1.0) < 0.02}
+} -result 1
+
+# COMPARATOR FRONT END
+test front-1.1 {the tail and pair come out whole, in order, continuation lines joined} -body {
+    set text [noise::comparator_front [file join $cases comparator_front.spice]]
+    set lines [split $text \n]
+    list [llength $lines] [lindex $lines 0] [string match "XM0 tail clk VSS VSS * mult=1 m=1" [lindex $lines 1]] \
+        [string match "XM2 xp INM tail VSS *W=8 nf=2 mult=1 m=1" [lindex $lines 3]] [lindex $lines end]
+} -result {5 {.subckt comparator_front VSS clk INP INM xn xp} 1 1 .ends}
+
+test front-1.2 {a netlist with no comparator fails} -body {
+    noise::comparator_front [file join $cases standin_whaslice.spice]
+} -returnCodes error -match glob -result {no comparator subcircuit*}
+
+test front-1.3 {a pair with its drains swapped fails} -body {
+    noise::comparator_front [file join $cases comparator_swapped.spice]
+} -returnCodes error -match glob -result {*not wired as expected}
+
 cleanupTests

@@ -1,0 +1,6 @@
+* comparator whose pair drains are swapped
+.subckt comparator VDD VSS STROBE INP INM OUT
+XM0 tail clk VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 mult=1 m=1
+XM1 xp INP tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 mult=1 m=1
+XM2 xn INM tail VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 mult=1 m=1
+.ends
