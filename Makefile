@@ -65,3 +65,9 @@ check: cells
 .PHONY: trim
 trim: cells
 	tclsh tester/trim.tcl $(if $(DECODE),-decode) $(CORNER) $(SEED)
+
+# CROSSINGS OUTSIDE SIGN-OFF
+# Each block's shortest bench once at the crossings of the specification's ranges
+.PHONY: crossings
+crossings: cells
+	tclsh tester/crossings.tcl -jobs 4 -out doc/crossings.md

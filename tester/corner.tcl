@@ -4,6 +4,14 @@ namespace eval corner {
         ss_cold {process ss vdd 1.7 temp -40 res high cap high}
         ff_hot  {process ff vdd 1.9 temp 85  res low  cap low}
     }
+
+    # Crossings that the ranges allow but the sign-off corners do not hold
+    variable crossings {
+        ss_cold_1v9     {process ss vdd 1.9 temp -40 res high cap high}
+        ff_hot_1v7      {process ff vdd 1.7 temp 85  res low  cap low}
+        ss_cold_rc_low  {process ss vdd 1.7 temp -40 res low  cap low}
+        ff_hot_rc_high  {process ff vdd 1.9 temp 85  res high cap high}
+    }
 }
 
 proc corner::names {} {
@@ -14,15 +22,17 @@ proc corner::names {} {
 # The process letters alone name the corner that carries them.
 proc corner::get {name} {
     variable table
+    variable crossings
     set aliases {ss ss_cold ff ff_hot}
     if {[dict exists $aliases $name]} {
         set name [dict get $aliases $name]
     }
-    if {![dict exists $table $name]} {
-        error "unknown corner '$name', expected one of: [join [names] {, }]"
+    set known [dict merge $table $crossings]
+    if {![dict exists $known $name]} {
+        error "unknown corner '$name', expected one of: [join [names] {, }], or a crossing: [join [dict keys $crossings] {, }]"
     }
     dict set entry name $name
-    dict merge [dict get $table $name] $entry
+    dict merge [dict get $known $name] $entry
 }
 
 # The kit's standard cells, which the tester fixture uses as clock drivers

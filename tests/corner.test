@@ -6,7 +6,13 @@ source [file join $root tester corner.tcl]
 
 test corner-1.1 {an unknown corner fails} -body {
     corner::get nokit
-} -returnCodes error -result {unknown corner 'nokit', expected one of: tt, ss_cold, ff_hot}
+} -returnCodes error -result {unknown corner 'nokit', expected one of: tt, ss_cold, ff_hot, or a crossing: ss_cold_1v9, ff_hot_1v7, ss_cold_rc_low, ff_hot_rc_high}
+
+test corner-1.5 {a crossing takes its passives apart from its process} -body {
+    set header [corner::header ss_cold_rc_low 0]
+    list [regexp -line {corners/ss\.spice$} $header] [regexp -line {rescap/res_low__cap_low\.spice$} $header] \
+        [regexp -line {^\.param vdd=1.7$} $header] [regexp -line {^\.temp -40$} $header]
+} -result {1 1 1 1}
 
 test corner-1.2 {an unknown corner fails from the command line} -body {
     exec tclsh [file join $root tester corner.tcl] nokit 3
