@@ -258,35 +258,35 @@ C {devices/lab_pin.sym} 1480 750 0 0 {name=l52 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1440 720 0 0 {name=l53 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 1480 720 0 0 {name=l54 sig_type=std_logic lab=VDD}
 T {feeds M8} 1520 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 720 0 0 {name=M12
-W=1.5
+C {sky130_fd_pr/nfet_01v8.sym} 1880 720 0 0 {name=M12
+W=2.55
 L=1
 nf=1
 mult=1
-ad=0.435
-as=0.435
-pd=3.58
-ps=3.58
-nrd=0.1933 nrs=0.1933
+ad=0.7395
+as=0.7395
+pd=5.68
+ps=5.68
+nrd=0.1137 nrs=0.1137
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1900 690 0 0 {name=l55 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1900 750 0 0 {name=l56 sig_type=std_logic lab=VDAC}
-C {devices/lab_pin.sym} 1860 720 0 0 {name=l57 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1900 720 0 0 {name=l58 sig_type=std_logic lab=VDD}
-T {PTAT share of the DAC reference} 1940 760 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1900 690 0 0 {name=l55 sig_type=std_logic lab=VDAC}
+C {devices/lab_pin.sym} 1900 750 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1860 720 0 0 {name=l57 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1900 720 0 0 {name=l58 sig_type=std_logic lab=VSS}
+T {PTAT sink, 1.4 uA at tt. Taking a PTAT share out of the Vgs/R current makes the unit rise at the slow, cold corner, where gm and the level gain at VDET fall} 1940 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 980 0 0 {name=M13
-W=1.5
+W=4.65
 L=1
 nf=1
 mult=1
-ad=0.435
-as=0.435
-pd=3.58
-ps=3.58
-nrd=0.1933 nrs=0.1933
+ad=1.3485
+as=1.3485
+pd=9.88
+ps=9.88
+nrd=0.0624 nrs=0.0624
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -295,17 +295,17 @@ C {devices/lab_pin.sym} 220 950 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 1010 0 0 {name=l60 sig_type=std_logic lab=VDAC}
 C {devices/lab_pin.sym} 180 980 0 0 {name=l61 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 220 980 0 0 {name=l62 sig_type=std_logic lab=VDD}
-T {Vgs/R share of the DAC reference} 260 1020 0 0 0.2 0.2 {}
+T {Vgs/R source, 6.7 uA at tt, leaves 5.3 uA for the replica (LSB near 0.29 mV at VDET)} 260 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 980 0 0 {name=M14
-W=1.5
+W=0.9
 L=20
 nf=1
-mult=96
-ad=0.435
-as=0.435
-pd=3.58
-ps=3.58
-nrd=0.1933 nrs=0.1933
+mult=160
+ad=0.261
+as=0.261
+pd=2.38
+ps=2.38
+nrd=0.3222 nrs=0.3222
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -314,7 +314,7 @@ C {devices/lab_pin.sym} 640 950 0 0 {name=l63 sig_type=std_logic lab=VDAC}
 C {devices/lab_pin.sym} 640 1010 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 600 980 0 0 {name=l65 sig_type=std_logic lab=VDAC}
 C {devices/lab_pin.sym} 640 980 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {replica of the DAC unit, 5 uA} 680 1020 0 0 0.2 0.2 {}
+T {replica of the DAC unit at the unit's own width, 160 units, so that the narrow-width shift of Vt tracks over corners} 680 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 980 0 0 {name=M15
 W=0.42
 L=20
