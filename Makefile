@@ -66,8 +66,9 @@ check: cells
 trim: cells
 	tclsh tester/trim.tcl $(if $(DECODE),-decode) $(CORNER) $(SEED)
 
-# CROSSINGS OUTSIDE SIGN-OFF
-# Each block's shortest bench once at the crossings of the specification's ranges
-.PHONY: crossings
-crossings: cells
-	tclsh tester/crossings.tcl -jobs 4 -out doc/crossings.md
+# RECORDS OUTSIDE SIGN-OFF
+# Each block's shortest bench at the crossings of the specification's ranges,
+# and the start-up bench after a 10 ns and a 100 us supply ramp
+.PHONY: crossings ramps
+crossings ramps: cells
+	tclsh tester/records.tcl $@ -jobs 4 -out doc/$@.md

@@ -1,7 +1,10 @@
 startup: bias start-up after a 1 us supply ramp, tail and code-63 DAC current against their live operating point
 
 * SUPPLY RAMP
-Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+* The ramp's length also sits on a spare node, where the control block reads it.
+.param ramp=1u
+Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+Vramp ramp_length 0 {ramp}
 Xbias vdd 0 vbn vpc vcn vdac bias
 
 * OTA AT THE COMMON MODE
@@ -26,7 +29,7 @@ Rvrst vrst_src vrst 200
 Xdac vdd 0 rst code code code code code code inte intl vrst vdac trimdac
 
 .nodeset v(vbn)=0.45 v(vdac)=0.65 v(xbias.x)=0.6 v(xbias.vbp)=1.1 v(xbias.z)=1.1
-.save i(Vtail) i(Vintl) @m.xbias.xm18.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm19.msky130_fd_pr__nfet_01v8[id]
+.save v(ramp_length) i(Vtail) i(Vintl) @m.xbias.xm18.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm19.msky130_fd_pr__nfet_01v8[id]
 + @m.xbias.xm20.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
 
 .control
@@ -41,7 +44,10 @@ let dac_op_ua = dac_op * 1e6
 echo "tail_op_ua = $&tail_op_ua"
 echo "dac63_op_ua = $&dac_op_ua"
 
-tran 2n 10u
+let ramp_end = v(ramp_length)
+let stop = ramp_end + 9u
+set ramp_end = "$&ramp_end"
+tran 2n $&stop
 let n = length(time)
 let k = vector(n)
 let tail_out = abs(i(Vtail) / $tail_op - 1) gt 0.05
@@ -51,7 +57,7 @@ if vecmax(dac_out * k) gt last
   let last = vecmax(dac_out * k)
 end
 * a current still outside its band at the last point never settled
-let settle_us = (time[last] - 1u) * 1e6
+let settle_us = (time[last] - $ramp_end) * 1e6
 let startup = @m.xbias.xm18.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xm19.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xm20.msky130_fd_pr__nfet_01v8[id]
 let startup_ua = abs(startup[n - 1]) * 1e6
 let loop_ua = @m.xbias.xm3.msky130_fd_pr__nfet_01v8[id][n - 1] * 1e6

@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] corner.tcl]
 
 proc rundeck {deck corner seed {overrides {}}} {
     set name [file rootname [file tail $deck]]
-    set dir [file join build bench ${name}_${corner}_$seed]
+    set dir [file join build bench [join [list $name $corner $seed {*}[string map {= ""} $overrides]] _]]
     file mkdir $dir
 
     set in [open $deck]

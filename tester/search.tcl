@@ -265,6 +265,28 @@ proc search::trim {measure} {
         lsb_measured $step warnings $warnings pinned $pinned
 }
 
+# OFFSET AWAY FROM THE TRIM CONDITIONS
+# The normal-mode trip at the code found, measured again at each supply end
+# and each temperature end, everything else as trimmed. The setter is called
+# as {*}$setter NAME VALUE with NAME vdd or temp, and puts the nominal value
+# back after each condition.
+proc search::drift {measure setter result nominal} {
+    variable lsb
+    set code [dict get $result code]
+    set centre [dict get $result trip_normal]
+    set trips [dict create]
+    foreach {condition name value} {1v7 vdd 1.7 1v9 vdd 1.9 m40c temp -40 85c temp 85} {
+        {*}$setter $name $value
+        set at [bisect $measure drift_$condition normal $code $centre $lsb]
+        {*}$setter $name [dict get $nominal $name]
+        if {[dict get $at pinned] ne "none"} {
+            error "the normal-mode trip at $condition lies beyond its bracket and its last move"
+        }
+        dict set trips $condition [dict get $at trip]
+    }
+    return $trips
+}
+
 # DECK
 
 proc search::write_deck {path header netlist slice cells fixture {vdd ""}} {
@@ -414,6 +436,15 @@ proc search::run_frames {parameters last tmax} {
     lappend commands "destroy all"
     send $commands
     read_count $count_file $last
+}
+
+# Supply or temperature of the running session; both hold across resets.
+proc search::spice_condition {name value} {
+    switch -- $name {
+        vdd { send [list "alterparam vdd=$value"] }
+        temp { send [list "option temp=$value"] }
+        default { error "unknown condition '$name'" }
+    }
 }
 
 # One count of 8 decisions, written to the step log

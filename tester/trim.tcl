@@ -3,7 +3,7 @@ source [file join $here corner.tcl]
 source [file join $here search.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh tester/trim.tcl ?-decode? ?-slice FILE? ?-netlist FILE? ?-dir DIR? ?-tstep T? ?CORNER ?SEED??"
+    puts stderr "usage: tclsh tester/trim.tcl ?-decode? ?-drift? ?-slice FILE? ?-netlist FILE? ?-dir DIR? ?-tstep T? ?CORNER ?SEED??"
     exit 2
 }
 
@@ -18,6 +18,7 @@ proc millivolts {value} {
 # OPTIONS
 set root [file dirname $here]
 set decode 0
+set drift 0
 set slice [file join $root spice whaslice.spice]
 set netlist ""
 set run_dir ""
@@ -26,6 +27,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     set arg [lindex $argv $i]
     switch -- $arg {
         -decode { set decode 1 }
+        -drift { set drift 1 }
         -slice { set slice [lindex $argv [incr i]] }
         -netlist { set netlist [lindex $argv [incr i]] }
         -dir { set run_dir [lindex $argv [incr i]] }
@@ -76,6 +78,13 @@ if {[info exists env(SIGNOFF_HEADER)]} {
 }
 file mkdir $run_dir
 set cells [corner::cell_library]
+
+# Supply and temperature of the trim, which the drift run returns to
+if {[info exists env(SIGNOFF_VDD)] && [info exists env(SIGNOFF_TEMP)]} {
+    set nominal [dict create vdd $env(SIGNOFF_VDD) temp $env(SIGNOFF_TEMP)]
+} else {
+    set nominal [dict filter [corner::get $corner] key vdd temp]
+}
 set fixture [file join $root benches tester.inc]
 set deck [file join $run_dir search.sp]
 file delete [file join $run_dir steps.log]
@@ -87,6 +96,9 @@ set status [catch {
     set result [search::trim search::spice_measure]
     if {$decode} {
         set decoded [search::spice_decode [dict get $result code]]
+    }
+    if {$drift} {
+        set drifted [search::drift search::spice_measure search::spice_condition $result $nominal]
     }
     set cpu_total [search::cpu]
     search::close_session
@@ -140,4 +152,12 @@ figure steps [llength $search::steps]
 figure cpu_s [format %.1f $cpu_total]
 if {$decode} {
     figure bit_errors [dict get $decoded bit_errors]
+}
+if {$drift} {
+    set worst 0.0
+    dict for {condition trip} $drifted {
+        figure offset_${condition}_mv [millivolts $trip]
+        set worst [expr {max($worst, abs($trip))}]
+    }
+    figure offset_drift_mv [millivolts $worst]
 }

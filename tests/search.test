@@ -253,4 +253,39 @@ test prbs7-1.3 {the fixture carries the same pattern, frame by frame} -body {
     set bits
 } -result $prbs7_period
 
+# DRIFT
+# A stand-in whose normal-mode trip moves by a known amount under each
+# condition that the setter holds.
+proc drift_setter {name value} {
+    global drift_state
+    dict set drift_state $name $value
+}
+
+proc drift_standin {shifts phase mode code level} {
+    global drift_state
+    set trip [expr {0.05e-3 - ($code - 32) * 0.28e-3}]
+    dict for {name value} $drift_state {
+        if {[dict exists $shifts $name $value]} {
+            set trip [expr {$trip + [dict get $shifts $name $value]}]
+        }
+    }
+    expr {$level < $trip ? 8 : ($level > $trip ? 0 : 4)}
+}
+
+test drift-1.1 {each condition's trip is found to 20 uV, shifts of both signs, nominal restored} -body {
+    set drift_state {vdd 1.8 temp 27}
+    set shifts {vdd {1.7 -0.31e-3 1.9 0.45e-3} temp {-40 0.12e-3 85 -0.6e-3}}
+    set trips [search::drift [list drift_standin $shifts] drift_setter {code 32 trip_normal 0.05e-3} {vdd 1.8 temp 27}]
+    set found {}
+    foreach {condition expected} {1v7 -0.26e-3 1v9 0.50e-3 m40c 0.17e-3 85c -0.55e-3} {
+        lappend found [expr {abs([dict get $trips $condition] - $expected) <= 20e-6}]
+    }
+    list $found $drift_state
+} -result {{1 1 1 1} {vdd 1.8 temp 27}}
+
+test drift-1.2 {a trip beyond every bracket move fails} -body {
+    set drift_state {vdd 1.8 temp 27}
+    search::drift [list drift_standin {vdd {1.7 5e-3}}] drift_setter {code 32 trip_normal 0.05e-3} {vdd 1.8 temp 27}
+} -returnCodes error -match glob -result {*at 1v7 lies beyond its bracket*}
+
 cleanupTests
