@@ -34,6 +34,8 @@ let vds4 = @m.xota.xm4.msky130_fd_pr__nfet_01v8[vds]
 let sat4 = @m.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 let vds5 = abs(@m.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds])
 let sat5 = abs(@m.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let vds7 = abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vds])
+let sat7 = abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let vds8 = abs(@m.xota.xm8.msky130_fd_pr__pfet_01v8_lvt[vds])
 let sat8 = abs(@m.xota.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let vds6 = abs(@m.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds])
@@ -47,6 +49,7 @@ if vds2 - sat2 lt margin_pair
 end
 let margin_mi = vds4 - sat4
 let margin_mirror = vds5 - sat5
+let margin_in_p = vds7 - sat7
 let margin_out_n = @m.xota.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_out_p = vds8 - sat8
 let margin_tail = vds10 - sat10
@@ -64,6 +67,7 @@ echo "v_pc = $&v(vpc)"
 echo "margin_pair_v = $&margin_pair"
 echo "margin_mi_v = $&margin_mi"
 echo "margin_mirror_v = $&margin_mirror"
+echo "margin_in_p_v = $&margin_in_p"
 echo "margin_out_n_v = $&margin_out_n"
 echo "margin_out_p_v = $&margin_out_p"
 echo "margin_tail_v = $&margin_tail"
