@@ -517,13 +517,13 @@ C {devices/lab_pin.sym} 540 1000 0 0 {name=l_MPPL_540_1000 sig_type=std_logic la
 T {late, copy of early} 560 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1100 0 0 {name=MNPL
 L=0.15
-W=0.65
+W=0.60
 nf=1
 mult=1
-ad=0.1885
-as=0.1885
-pd=1.88
-ps=1.88
+ad=0.174
+as=0.174
+pd=1.78
+ps=1.78
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -533,7 +533,7 @@ C {devices/lab_pin.sym} 540 1070 0 0 {name=l_MNPL_540_1070 sig_type=std_logic la
 C {devices/lab_pin.sym} 500 1100 0 0 {name=l_MNPL_500_1100 sig_type=std_logic lab=wl_d}
 C {devices/lab_pin.sym} 540 1130 0 0 {name=l_MNPL_540_1130 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 1100 0 0 {name=l_MNPL_540_1100 sig_type=std_logic lab=VSS}
-T {late, copy of early} 560 1140 0 0 0.2 0.2 {}
+T {Late opening pull-down 8% weaker than the early one. With equal devices the late window was 8.5 ps longer at tt and 15.6 ps at ss_cold, because WIN_E also drives the test mux and the two gates load the dump NAND differently.} 560 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 1000 0 0 {name=MPPD0
 L=0.15
 W=12
