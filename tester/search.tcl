@@ -17,6 +17,7 @@ namespace eval search {
     variable tstep 100p
     variable pulse_step 20p
     variable ticks ""
+    variable options {}
 }
 
 # COUNT FILE
@@ -335,8 +336,10 @@ proc search::open_session {run_dir deck} {
     variable log
     variable step_log
     variable steps
+    variable options
     set dir [file normalize $run_dir]
     set steps {}
+    set options {}
 
     corner::spiceinit $dir
 
@@ -408,6 +411,7 @@ proc search::close_session {} {
 # rise that follows each of frames 1 to last.
 proc search::run_frames {parameters last tmax} {
     variable dir
+    variable options
     variable tstep
     set count_file [file join $dir count.txt]
     file delete $count_file
@@ -417,6 +421,9 @@ proc search::run_frames {parameters last tmax} {
         lappend commands "alterparam $name=$value"
     }
     lappend commands reset
+    dict for {name value} $options {
+        lappend commands "option $name=$value"
+    }
     set stop [expr {(4.0 + 10.0 * ($last + 1) + 1.0) * 1e-9}]
     lappend commands "tran $tstep $stop 0 $tmax"
     lappend commands "meas tran vsupply find v(vdrive) at=1n"
@@ -438,11 +445,14 @@ proc search::run_frames {parameters last tmax} {
     read_count $count_file $last
 }
 
-# Supply or temperature of the running session; both hold across resets.
+# Supply or temperature of the running session. An alterparam holds across
+# resets, but a reset puts the deck's .temp back, so the temperature is set
+# again after each one.
 proc search::spice_condition {name value} {
+    variable options
     switch -- $name {
         vdd { send [list "alterparam vdd=$value"] }
-        temp { send [list "option temp=$value"] }
+        temp { dict set options temp $value }
         default { error "unknown condition '$name'" }
     }
 }
