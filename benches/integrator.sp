@@ -4,6 +4,11 @@ integrator: zero-input difference, early and late gains, test-mode against norma
 
 .param code=32 strobe_en=0
 
+* ACCURACY
+* A 1% gain match is 20 uV on a 2 mV difference of two 1.2 V nodes, below the
+* 36 uV that the include's reltol resolves, so this bench tightens it.
+.options reltol=1e-6
+
 * Each case is one settled frame and frame 1, whose integrators are read 50 ps
 * before the strobe. A difference is V(int_l) - V(int_e).
 .save v(xslice.inte) v(xslice.intl)

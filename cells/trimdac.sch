@@ -90,7 +90,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 170 0 0 {name=l13 sig_type=std_logic lab=ml}
 C {devices/lab_pin.sym} 1480 230 0 0 {name=l14 sig_type=std_logic lab=k0}
-C {devices/lab_pin.sym} 1440 200 0 0 {name=l15 sig_type=std_logic lab=TRIM0}
+C {devices/lab_pin.sym} 1440 200 0 0 {name=l15 sig_type=std_logic lab=gl0}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {steers bit 0 to the late side} 1520 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 200 0 0 {name=ME0
@@ -109,7 +109,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1900 170 0 0 {name=l17 sig_type=std_logic lab=me}
 C {devices/lab_pin.sym} 1900 230 0 0 {name=l18 sig_type=std_logic lab=k0}
-C {devices/lab_pin.sym} 1860 200 0 0 {name=l19 sig_type=std_logic lab=tb0}
+C {devices/lab_pin.sym} 1860 200 0 0 {name=l19 sig_type=std_logic lab=ge0}
 C {devices/lab_pin.sym} 1900 200 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {steers bit 0 to the early side} 1940 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=MN0
@@ -185,7 +185,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 430 0 0 {name=l33 sig_type=std_logic lab=ml}
 C {devices/lab_pin.sym} 1480 490 0 0 {name=l34 sig_type=std_logic lab=k1}
-C {devices/lab_pin.sym} 1440 460 0 0 {name=l35 sig_type=std_logic lab=TRIM1}
+C {devices/lab_pin.sym} 1440 460 0 0 {name=l35 sig_type=std_logic lab=gl1}
 C {devices/lab_pin.sym} 1480 460 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {steers bit 1 to the late side} 1520 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 460 0 0 {name=ME1
@@ -204,7 +204,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1900 430 0 0 {name=l37 sig_type=std_logic lab=me}
 C {devices/lab_pin.sym} 1900 490 0 0 {name=l38 sig_type=std_logic lab=k1}
-C {devices/lab_pin.sym} 1860 460 0 0 {name=l39 sig_type=std_logic lab=tb1}
+C {devices/lab_pin.sym} 1860 460 0 0 {name=l39 sig_type=std_logic lab=ge1}
 C {devices/lab_pin.sym} 1900 460 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {steers bit 1 to the early side} 1940 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 720 0 0 {name=MN1
@@ -280,7 +280,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 690 0 0 {name=l53 sig_type=std_logic lab=ml}
 C {devices/lab_pin.sym} 1480 750 0 0 {name=l54 sig_type=std_logic lab=k2}
-C {devices/lab_pin.sym} 1440 720 0 0 {name=l55 sig_type=std_logic lab=TRIM2}
+C {devices/lab_pin.sym} 1440 720 0 0 {name=l55 sig_type=std_logic lab=gl2}
 C {devices/lab_pin.sym} 1480 720 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {steers bit 2 to the late side} 1520 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 720 0 0 {name=ME2
@@ -299,7 +299,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1900 690 0 0 {name=l57 sig_type=std_logic lab=me}
 C {devices/lab_pin.sym} 1900 750 0 0 {name=l58 sig_type=std_logic lab=k2}
-C {devices/lab_pin.sym} 1860 720 0 0 {name=l59 sig_type=std_logic lab=tb2}
+C {devices/lab_pin.sym} 1860 720 0 0 {name=l59 sig_type=std_logic lab=ge2}
 C {devices/lab_pin.sym} 1900 720 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {steers bit 2 to the early side} 1940 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 980 0 0 {name=MN2
@@ -375,7 +375,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 950 0 0 {name=l73 sig_type=std_logic lab=ml}
 C {devices/lab_pin.sym} 1480 1010 0 0 {name=l74 sig_type=std_logic lab=k3}
-C {devices/lab_pin.sym} 1440 980 0 0 {name=l75 sig_type=std_logic lab=TRIM3}
+C {devices/lab_pin.sym} 1440 980 0 0 {name=l75 sig_type=std_logic lab=gl3}
 C {devices/lab_pin.sym} 1480 980 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {steers bit 3 to the late side} 1520 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 980 0 0 {name=ME3
@@ -394,7 +394,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1900 950 0 0 {name=l77 sig_type=std_logic lab=me}
 C {devices/lab_pin.sym} 1900 1010 0 0 {name=l78 sig_type=std_logic lab=k3}
-C {devices/lab_pin.sym} 1860 980 0 0 {name=l79 sig_type=std_logic lab=tb3}
+C {devices/lab_pin.sym} 1860 980 0 0 {name=l79 sig_type=std_logic lab=ge3}
 C {devices/lab_pin.sym} 1900 980 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {steers bit 3 to the early side} 1940 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1240 0 0 {name=MN3
@@ -470,7 +470,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 1210 0 0 {name=l93 sig_type=std_logic lab=ml}
 C {devices/lab_pin.sym} 1480 1270 0 0 {name=l94 sig_type=std_logic lab=k4}
-C {devices/lab_pin.sym} 1440 1240 0 0 {name=l95 sig_type=std_logic lab=TRIM4}
+C {devices/lab_pin.sym} 1440 1240 0 0 {name=l95 sig_type=std_logic lab=gl4}
 C {devices/lab_pin.sym} 1480 1240 0 0 {name=l96 sig_type=std_logic lab=VSS}
 T {steers bit 4 to the late side} 1520 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 1240 0 0 {name=ME4
@@ -489,7 +489,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1900 1210 0 0 {name=l97 sig_type=std_logic lab=me}
 C {devices/lab_pin.sym} 1900 1270 0 0 {name=l98 sig_type=std_logic lab=k4}
-C {devices/lab_pin.sym} 1860 1240 0 0 {name=l99 sig_type=std_logic lab=tb4}
+C {devices/lab_pin.sym} 1860 1240 0 0 {name=l99 sig_type=std_logic lab=ge4}
 C {devices/lab_pin.sym} 1900 1240 0 0 {name=l100 sig_type=std_logic lab=VSS}
 T {steers bit 4 to the early side} 1940 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=MN4
@@ -565,7 +565,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 1470 0 0 {name=l113 sig_type=std_logic lab=ml}
 C {devices/lab_pin.sym} 1480 1530 0 0 {name=l114 sig_type=std_logic lab=k5}
-C {devices/lab_pin.sym} 1440 1500 0 0 {name=l115 sig_type=std_logic lab=TRIM5}
+C {devices/lab_pin.sym} 1440 1500 0 0 {name=l115 sig_type=std_logic lab=gl5}
 C {devices/lab_pin.sym} 1480 1500 0 0 {name=l116 sig_type=std_logic lab=VSS}
 T {steers bit 5 to the late side} 1520 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 1500 0 0 {name=ME5
@@ -584,7 +584,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1900 1470 0 0 {name=l117 sig_type=std_logic lab=me}
 C {devices/lab_pin.sym} 1900 1530 0 0 {name=l118 sig_type=std_logic lab=k5}
-C {devices/lab_pin.sym} 1860 1500 0 0 {name=l119 sig_type=std_logic lab=tb5}
+C {devices/lab_pin.sym} 1860 1500 0 0 {name=l119 sig_type=std_logic lab=ge5}
 C {devices/lab_pin.sym} 1900 1500 0 0 {name=l120 sig_type=std_logic lab=VSS}
 T {steers bit 5 to the early side} 1940 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1760 0 0 {name=MN5
@@ -645,14 +645,14 @@ C {devices/lab_pin.sym} 1020 1760 0 0 {name=l131 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 1060 1760 0 0 {name=l132 sig_type=std_logic lab=VSS}
 T {pass, conducts outside RST} 1100 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 1760 0 0 {name=MBL
-W=1
+W=4
 L=0.35
 nf=1
 mult=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
 nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -721,14 +721,14 @@ C {devices/lab_pin.sym} 600 2020 0 0 {name=l147 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 640 2020 0 0 {name=l148 sig_type=std_logic lab=VSS}
 T {pass, conducts outside RST} 680 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2020 0 0 {name=MBE
-W=1
+W=4
 L=0.35
 nf=1
 mult=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
 nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -805,7 +805,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 100 2200 0 0 {name=MSF
 L=20
 W=0.9
 nf=1
-mult=2
+mult=3
 ad=0.261
 as=0.261
 pd=2.38
@@ -824,7 +824,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2200 0 0 {name=MLF
 L=0.15
 W=0.42
 nf=1
-mult=2
+mult=3
 ad=0.1218
 as=0.1218
 pd=1.42
@@ -834,8 +834,452 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 2170 0 0 {name=l_MLF_540_2170 sig_type=std_logic lab=ml}
-C {devices/lab_pin.sym} 500 2200 0 0 {name=l_MLF_500_2200 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 540 2170 0 0 {name=l_MLF_540_2170 sig_type=std_logic lab=me}
+C {devices/lab_pin.sym} 500 2200 0 0 {name=l_MLF_500_2200 sig_type=std_logic lab=VRST}
 C {devices/lab_pin.sym} 540 2230 0 0 {name=l_MLF_540_2230 sig_type=std_logic lab=kf}
 C {devices/lab_pin.sym} 540 2200 0 0 {name=l_MLF_540_2200 sig_type=std_logic lab=VSS}
 T {always steered late, same switch as a set bit} 560 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2500 0 0 {name=MNGL0
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 2470 0 0 {name=l_MNGL0_t sig_type=std_logic lab=gl0}
+C {devices/lab_pin.sym} 180 2500 0 0 {name=l_MNGL0_g sig_type=std_logic lab=tb0}
+C {devices/lab_pin.sym} 220 2530 0 0 {name=l_MNGL0_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 2500 0 0 {name=l_MNGL0_w sig_type=std_logic lab=VSS}
+T {bit 0 late gate driver, swings to VRST} 240 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 2500 0 0 {name=MPGL0
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 2470 0 0 {name=l_MPGL0_t sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 600 2500 0 0 {name=l_MPGL0_g sig_type=std_logic lab=tb0}
+C {devices/lab_pin.sym} 640 2530 0 0 {name=l_MPGL0_b sig_type=std_logic lab=gl0}
+C {devices/lab_pin.sym} 640 2500 0 0 {name=l_MPGL0_w sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2500 0 0 {name=MNGE0
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 2470 0 0 {name=l_MNGE0_t sig_type=std_logic lab=ge0}
+C {devices/lab_pin.sym} 1020 2500 0 0 {name=l_MNGE0_g sig_type=std_logic lab=TRIM0}
+C {devices/lab_pin.sym} 1060 2530 0 0 {name=l_MNGE0_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 2500 0 0 {name=l_MNGE0_w sig_type=std_logic lab=VSS}
+T {bit 0 early gate driver, swings to VRST} 1080 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 2500 0 0 {name=MPGE0
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 2470 0 0 {name=l_MPGE0_t sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 1440 2500 0 0 {name=l_MPGE0_g sig_type=std_logic lab=TRIM0}
+C {devices/lab_pin.sym} 1480 2530 0 0 {name=l_MPGE0_b sig_type=std_logic lab=ge0}
+C {devices/lab_pin.sym} 1480 2500 0 0 {name=l_MPGE0_w sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2760 0 0 {name=MNGL1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 2730 0 0 {name=l_MNGL1_t sig_type=std_logic lab=gl1}
+C {devices/lab_pin.sym} 180 2760 0 0 {name=l_MNGL1_g sig_type=std_logic lab=tb1}
+C {devices/lab_pin.sym} 220 2790 0 0 {name=l_MNGL1_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 2760 0 0 {name=l_MNGL1_w sig_type=std_logic lab=VSS}
+T {bit 1 late gate driver, swings to VRST} 240 2800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 2760 0 0 {name=MPGL1
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 2730 0 0 {name=l_MPGL1_t sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 600 2760 0 0 {name=l_MPGL1_g sig_type=std_logic lab=tb1}
+C {devices/lab_pin.sym} 640 2790 0 0 {name=l_MPGL1_b sig_type=std_logic lab=gl1}
+C {devices/lab_pin.sym} 640 2760 0 0 {name=l_MPGL1_w sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2760 0 0 {name=MNGE1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 2730 0 0 {name=l_MNGE1_t sig_type=std_logic lab=ge1}
+C {devices/lab_pin.sym} 1020 2760 0 0 {name=l_MNGE1_g sig_type=std_logic lab=TRIM1}
+C {devices/lab_pin.sym} 1060 2790 0 0 {name=l_MNGE1_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 2760 0 0 {name=l_MNGE1_w sig_type=std_logic lab=VSS}
+T {bit 1 early gate driver, swings to VRST} 1080 2800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 2760 0 0 {name=MPGE1
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 2730 0 0 {name=l_MPGE1_t sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 1440 2760 0 0 {name=l_MPGE1_g sig_type=std_logic lab=TRIM1}
+C {devices/lab_pin.sym} 1480 2790 0 0 {name=l_MPGE1_b sig_type=std_logic lab=ge1}
+C {devices/lab_pin.sym} 1480 2760 0 0 {name=l_MPGE1_w sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3020 0 0 {name=MNGL2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 2990 0 0 {name=l_MNGL2_t sig_type=std_logic lab=gl2}
+C {devices/lab_pin.sym} 180 3020 0 0 {name=l_MNGL2_g sig_type=std_logic lab=tb2}
+C {devices/lab_pin.sym} 220 3050 0 0 {name=l_MNGL2_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 3020 0 0 {name=l_MNGL2_w sig_type=std_logic lab=VSS}
+T {bit 2 late gate driver, swings to VRST} 240 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 3020 0 0 {name=MPGL2
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 2990 0 0 {name=l_MPGL2_t sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 600 3020 0 0 {name=l_MPGL2_g sig_type=std_logic lab=tb2}
+C {devices/lab_pin.sym} 640 3050 0 0 {name=l_MPGL2_b sig_type=std_logic lab=gl2}
+C {devices/lab_pin.sym} 640 3020 0 0 {name=l_MPGL2_w sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 3020 0 0 {name=MNGE2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 2990 0 0 {name=l_MNGE2_t sig_type=std_logic lab=ge2}
+C {devices/lab_pin.sym} 1020 3020 0 0 {name=l_MNGE2_g sig_type=std_logic lab=TRIM2}
+C {devices/lab_pin.sym} 1060 3050 0 0 {name=l_MNGE2_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 3020 0 0 {name=l_MNGE2_w sig_type=std_logic lab=VSS}
+T {bit 2 early gate driver, swings to VRST} 1080 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 3020 0 0 {name=MPGE2
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 2990 0 0 {name=l_MPGE2_t sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 1440 3020 0 0 {name=l_MPGE2_g sig_type=std_logic lab=TRIM2}
+C {devices/lab_pin.sym} 1480 3050 0 0 {name=l_MPGE2_b sig_type=std_logic lab=ge2}
+C {devices/lab_pin.sym} 1480 3020 0 0 {name=l_MPGE2_w sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3280 0 0 {name=MNGL3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 3250 0 0 {name=l_MNGL3_t sig_type=std_logic lab=gl3}
+C {devices/lab_pin.sym} 180 3280 0 0 {name=l_MNGL3_g sig_type=std_logic lab=tb3}
+C {devices/lab_pin.sym} 220 3310 0 0 {name=l_MNGL3_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 3280 0 0 {name=l_MNGL3_w sig_type=std_logic lab=VSS}
+T {bit 3 late gate driver, swings to VRST} 240 3320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 3280 0 0 {name=MPGL3
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 3250 0 0 {name=l_MPGL3_t sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 600 3280 0 0 {name=l_MPGL3_g sig_type=std_logic lab=tb3}
+C {devices/lab_pin.sym} 640 3310 0 0 {name=l_MPGL3_b sig_type=std_logic lab=gl3}
+C {devices/lab_pin.sym} 640 3280 0 0 {name=l_MPGL3_w sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 3280 0 0 {name=MNGE3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 3250 0 0 {name=l_MNGE3_t sig_type=std_logic lab=ge3}
+C {devices/lab_pin.sym} 1020 3280 0 0 {name=l_MNGE3_g sig_type=std_logic lab=TRIM3}
+C {devices/lab_pin.sym} 1060 3310 0 0 {name=l_MNGE3_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 3280 0 0 {name=l_MNGE3_w sig_type=std_logic lab=VSS}
+T {bit 3 early gate driver, swings to VRST} 1080 3320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 3280 0 0 {name=MPGE3
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 3250 0 0 {name=l_MPGE3_t sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 1440 3280 0 0 {name=l_MPGE3_g sig_type=std_logic lab=TRIM3}
+C {devices/lab_pin.sym} 1480 3310 0 0 {name=l_MPGE3_b sig_type=std_logic lab=ge3}
+C {devices/lab_pin.sym} 1480 3280 0 0 {name=l_MPGE3_w sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3540 0 0 {name=MNGL4
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 3510 0 0 {name=l_MNGL4_t sig_type=std_logic lab=gl4}
+C {devices/lab_pin.sym} 180 3540 0 0 {name=l_MNGL4_g sig_type=std_logic lab=tb4}
+C {devices/lab_pin.sym} 220 3570 0 0 {name=l_MNGL4_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 3540 0 0 {name=l_MNGL4_w sig_type=std_logic lab=VSS}
+T {bit 4 late gate driver, swings to VRST} 240 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 3540 0 0 {name=MPGL4
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 3510 0 0 {name=l_MPGL4_t sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 600 3540 0 0 {name=l_MPGL4_g sig_type=std_logic lab=tb4}
+C {devices/lab_pin.sym} 640 3570 0 0 {name=l_MPGL4_b sig_type=std_logic lab=gl4}
+C {devices/lab_pin.sym} 640 3540 0 0 {name=l_MPGL4_w sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 3540 0 0 {name=MNGE4
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 3510 0 0 {name=l_MNGE4_t sig_type=std_logic lab=ge4}
+C {devices/lab_pin.sym} 1020 3540 0 0 {name=l_MNGE4_g sig_type=std_logic lab=TRIM4}
+C {devices/lab_pin.sym} 1060 3570 0 0 {name=l_MNGE4_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 3540 0 0 {name=l_MNGE4_w sig_type=std_logic lab=VSS}
+T {bit 4 early gate driver, swings to VRST} 1080 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 3540 0 0 {name=MPGE4
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 3510 0 0 {name=l_MPGE4_t sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 1440 3540 0 0 {name=l_MPGE4_g sig_type=std_logic lab=TRIM4}
+C {devices/lab_pin.sym} 1480 3570 0 0 {name=l_MPGE4_b sig_type=std_logic lab=ge4}
+C {devices/lab_pin.sym} 1480 3540 0 0 {name=l_MPGE4_w sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3800 0 0 {name=MNGL5
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 3770 0 0 {name=l_MNGL5_t sig_type=std_logic lab=gl5}
+C {devices/lab_pin.sym} 180 3800 0 0 {name=l_MNGL5_g sig_type=std_logic lab=tb5}
+C {devices/lab_pin.sym} 220 3830 0 0 {name=l_MNGL5_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 3800 0 0 {name=l_MNGL5_w sig_type=std_logic lab=VSS}
+T {bit 5 late gate driver, swings to VRST} 240 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 3800 0 0 {name=MPGL5
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 3770 0 0 {name=l_MPGL5_t sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 600 3800 0 0 {name=l_MPGL5_g sig_type=std_logic lab=tb5}
+C {devices/lab_pin.sym} 640 3830 0 0 {name=l_MPGL5_b sig_type=std_logic lab=gl5}
+C {devices/lab_pin.sym} 640 3800 0 0 {name=l_MPGL5_w sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 3800 0 0 {name=MNGE5
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 3770 0 0 {name=l_MNGE5_t sig_type=std_logic lab=ge5}
+C {devices/lab_pin.sym} 1020 3800 0 0 {name=l_MNGE5_g sig_type=std_logic lab=TRIM5}
+C {devices/lab_pin.sym} 1060 3830 0 0 {name=l_MNGE5_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 3800 0 0 {name=l_MNGE5_w sig_type=std_logic lab=VSS}
+T {bit 5 early gate driver, swings to VRST} 1080 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 3800 0 0 {name=MPGE5
+W=0.42
+L=0.35
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1480 3770 0 0 {name=l_MPGE5_t sig_type=std_logic lab=VRST}
+C {devices/lab_pin.sym} 1440 3800 0 0 {name=l_MPGE5_g sig_type=std_logic lab=TRIM5}
+C {devices/lab_pin.sym} 1480 3830 0 0 {name=l_MPGE5_b sig_type=std_logic lab=ge5}
+C {devices/lab_pin.sym} 1480 3800 0 0 {name=l_MPGE5_w sig_type=std_logic lab=VDD}
