@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 640 200 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {RST inverter} 680 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MS0
 W=0.9
-L=20
+L=18.6
 nf=1
 mult=1
 ad=0.261
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 640 460 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {TRIM0 inverter} 680 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 460 0 0 {name=MS1
 W=0.9
-L=20
+L=18.6
 nf=1
 mult=2
 ad=0.261
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 640 720 0 0 {name=l48 sig_type=std_logic lab=VDD}
 T {TRIM1 inverter} 680 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 720 0 0 {name=MS2
 W=0.9
-L=20
+L=18.6
 nf=1
 mult=4
 ad=0.261
@@ -342,7 +342,7 @@ C {devices/lab_pin.sym} 640 980 0 0 {name=l68 sig_type=std_logic lab=VDD}
 T {TRIM2 inverter} 680 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 980 0 0 {name=MS3
 W=0.9
-L=20
+L=18.6
 nf=1
 mult=8
 ad=0.261
@@ -437,7 +437,7 @@ C {devices/lab_pin.sym} 640 1240 0 0 {name=l88 sig_type=std_logic lab=VDD}
 T {TRIM3 inverter} 680 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1240 0 0 {name=MS4
 W=0.9
-L=20
+L=18.6
 nf=1
 mult=16
 ad=0.261
@@ -532,7 +532,7 @@ C {devices/lab_pin.sym} 640 1500 0 0 {name=l108 sig_type=std_logic lab=VDD}
 T {TRIM4 inverter} 680 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1500 0 0 {name=MS5
 W=0.9
-L=20
+L=18.6
 nf=1
 mult=32
 ad=0.261
@@ -802,7 +802,7 @@ C {devices/lab_pin.sym} 1040 2250 0 0 {name=l165 sig_type=std_logic lab=VDAC}
 C {devices/lab_pin.sym} 1040 2310 0 0 {name=l166 sig_type=std_logic lab=VSS}
 T {DAC gate line} 1070 2320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2200 0 0 {name=MSF
-L=20
+L=18.6
 W=0.9
 nf=1
 mult=3
