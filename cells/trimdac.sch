@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 1060 170 0 0 {name=l9 sig_type=std_logic lab=k0}
 C {devices/lab_pin.sym} 1060 230 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l11 sig_type=std_logic lab=VDAC}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {bit 0 sink, 1 unit, W 0.9 um against the 1.5 um replica unit of the bias, for an LSB near 0.3 mV in tester units} 1100 240 0 0 0.2 0.2 {}
+T {bit 0 sink, 1 unit. L 18.6 um against the 20 um replica of the bias puts the LSB near 0.29 mV at VDET at tt and keeps 31 LSB above 8 mV at ff_hot} 1100 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 200 0 0 {name=ML0
 W=0.42
 L=0.15
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 1480 170 0 0 {name=l13 sig_type=std_logic lab=ml}
 C {devices/lab_pin.sym} 1480 230 0 0 {name=l14 sig_type=std_logic lab=k0}
 C {devices/lab_pin.sym} 1440 200 0 0 {name=l15 sig_type=std_logic lab=gl0}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {steers bit 0 to the late side} 1520 240 0 0 0.2 0.2 {}
+T {steers bit 0 to the late side. Each steering switch runs saturated with its gate at VRST, so it cascodes its sink and keeps the sink node off ml and me} 1520 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 200 0 0 {name=ME0
 W=0.42
 L=0.15
@@ -662,7 +662,7 @@ C {devices/lab_pin.sym} 1480 1730 0 0 {name=l133 sig_type=std_logic lab=ml}
 C {devices/lab_pin.sym} 1480 1790 0 0 {name=l134 sig_type=std_logic lab=INTL}
 C {devices/lab_pin.sym} 1440 1760 0 0 {name=l135 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 1480 1760 0 0 {name=l136 sig_type=std_logic lab=VDD}
-T {pass, LVT PMOS carries the current at 1.2 V} 1520 1800 0 0 0.2 0.2 {}
+T {pass, 4 um so that ml and me settle inside the 0.25 ns from the late closing to the read-out} 1520 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 1760 0 0 {name=MCL
 W=1
 L=0.15
@@ -681,7 +681,7 @@ C {devices/lab_pin.sym} 1900 1730 0 0 {name=l137 sig_type=std_logic lab=VRST}
 C {devices/lab_pin.sym} 1900 1790 0 0 {name=l138 sig_type=std_logic lab=ml}
 C {devices/lab_pin.sym} 1860 1760 0 0 {name=l139 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 1900 1760 0 0 {name=l140 sig_type=std_logic lab=VSS}
-T {diverts to VRST during RST, same size as the pass} 1940 1800 0 0 0.2 0.2 {}
+T {diverts to VRST during RST} 1940 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2020 0 0 {name=MDL
 W=1
 L=0.35
@@ -700,7 +700,7 @@ C {devices/lab_pin.sym} 220 1990 0 0 {name=l141 sig_type=std_logic lab=ml}
 C {devices/lab_pin.sym} 220 2050 0 0 {name=l142 sig_type=std_logic lab=VRST}
 C {devices/lab_pin.sym} 180 2020 0 0 {name=l143 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 220 2020 0 0 {name=l144 sig_type=std_logic lab=VDD}
-T {diverts to VRST during RST, same size as the pass} 260 2060 0 0 0.2 0.2 {}
+T {diverts to VRST during RST} 260 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 2020 0 0 {name=MAE
 W=1
 L=0.15
@@ -738,7 +738,7 @@ C {devices/lab_pin.sym} 1060 1990 0 0 {name=l149 sig_type=std_logic lab=me}
 C {devices/lab_pin.sym} 1060 2050 0 0 {name=l150 sig_type=std_logic lab=INTE}
 C {devices/lab_pin.sym} 1020 2020 0 0 {name=l151 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 1060 2020 0 0 {name=l152 sig_type=std_logic lab=VDD}
-T {pass, LVT PMOS carries the current at 1.2 V} 1100 2060 0 0 0.2 0.2 {}
+T {pass, 4 um so that ml and me settle inside the 0.25 ns from the late closing to the read-out} 1100 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 2020 0 0 {name=MCE
 W=1
 L=0.15
@@ -757,7 +757,7 @@ C {devices/lab_pin.sym} 1480 1990 0 0 {name=l153 sig_type=std_logic lab=VRST}
 C {devices/lab_pin.sym} 1480 2050 0 0 {name=l154 sig_type=std_logic lab=me}
 C {devices/lab_pin.sym} 1440 2020 0 0 {name=l155 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 1480 2020 0 0 {name=l156 sig_type=std_logic lab=VSS}
-T {diverts to VRST during RST, same size as the pass} 1520 2060 0 0 0.2 0.2 {}
+T {diverts to VRST during RST} 1520 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 2020 0 0 {name=MDE
 W=1
 L=0.35
@@ -776,7 +776,7 @@ C {devices/lab_pin.sym} 1900 1990 0 0 {name=l157 sig_type=std_logic lab=me}
 C {devices/lab_pin.sym} 1900 2050 0 0 {name=l158 sig_type=std_logic lab=VRST}
 C {devices/lab_pin.sym} 1860 2020 0 0 {name=l159 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 1900 2020 0 0 {name=l160 sig_type=std_logic lab=VDD}
-T {diverts to VRST during RST, same size as the pass} 1940 2060 0 0 0.2 0.2 {}
+T {diverts to VRST during RST} 1940 2060 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 2280 0 0 {name=cw_ml
 m=1
 value=3f
@@ -819,7 +819,7 @@ C {devices/lab_pin.sym} 120 2170 0 0 {name=l_MSF_120_2170 sig_type=std_logic lab
 C {devices/lab_pin.sym} 80 2200 0 0 {name=l_MSF_80_2200 sig_type=std_logic lab=VDAC}
 C {devices/lab_pin.sym} 120 2230 0 0 {name=l_MSF_120_2230 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 2200 0 0 {name=l_MSF_120_2200 sig_type=std_logic lab=VSS}
-T {fixed two-unit sink on the late side, centres the trim range on the systematic early-late difference at mid-scale} 140 2240 0 0 0.2 0.2 {}
+T {fixed three-unit sink on the early side, centres the trim range on the systematic early-late difference at mid-scale} 140 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2200 0 0 {name=MLF
 L=0.15
 W=0.42
@@ -838,7 +838,7 @@ C {devices/lab_pin.sym} 540 2170 0 0 {name=l_MLF_540_2170 sig_type=std_logic lab
 C {devices/lab_pin.sym} 500 2200 0 0 {name=l_MLF_500_2200 sig_type=std_logic lab=VRST}
 C {devices/lab_pin.sym} 540 2230 0 0 {name=l_MLF_540_2230 sig_type=std_logic lab=kf}
 C {devices/lab_pin.sym} 540 2200 0 0 {name=l_MLF_540_2200 sig_type=std_logic lab=VSS}
-T {always steered late, same switch as a set bit} 560 2240 0 0 0.2 0.2 {}
+T {always steered early, gate at VRST like a set bit} 560 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2500 0 0 {name=MNGL0
 W=0.42
 L=0.15
