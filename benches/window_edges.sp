@@ -88,9 +88,10 @@ echo "inte_close_step_mv = $&inte_close_step_mv"
 echo "intl_close_step_mv = $&intl_close_step_mv"
 
 * TRIM DAC OUTPUT NODES AT THE READ-OUT
-* Each DAC output follows its integrator through a steering switch. The late
-* one has had 0.25 ns since its integrator's closing step, the early one over
-* 1 ns, so the difference of the two lags shows what the late step left behind.
+* Each DAC output follows its integrator through a pass switch. The late one
+* has had 0.25 ns since its integrator's closing step, the early one over 1 ns,
+* so the difference of the two lags shows what the late step left behind. Each
+* lag also holds the DC drop of its side's DAC current across the pass switch.
 meas tran e_read find v(xslice.inte) at=16.5n
 meas tran l_read find v(xslice.intl) at=16.5n
 meas tran me_read find v(xslice.xdac.me) at=16.5n
