@@ -103,3 +103,149 @@ names.
        added to the headroom budget.
      - ``ota_dc`` prints the headroom of the mirror input node at every
        corner (row mirror_headroom, 0.30 V or more).
+
+Review of the first circuit
+---------------------------
+
+The landed schematic was read device by device and its benches re-run. Four
+findings (V1 to V4) and three further items came out of it. Figures are from
+the schematic, in the bench named beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 30 33
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and where it stands
+   * - V1
+     - In test mode the mux changes inp from VTEST to VREP in the dump gap,
+       and the random charge mismatch of the two 4 um switches lands in the
+       late window. The test-mode against normal-mode difference spans
+       -0.10 to +0.34 mV over six seeds, and offset_after_trim misses on
+       two of them.
+     - serious
+     - Not fixed. Three mux redesigns (a matched 16 um pair with a replica
+       dummy, an earlier changeover, a changeover where the weight of the
+       gap is zero) are recorded in doc/failures. The transconductor's
+       mirror spreads each input move over about 300 ps, so a charge on inp
+       in the middle of the gap counts 0.61 of a late-window input at tt
+       (0.21 at ss_cold, 0.82 at ff_hot), whatever the settling of inp. A
+       feed-forward capacitor from INP to O was reviewed and rejected (see
+       below). The fix needs a transconductor whose output settles inside
+       the gap, and then a two-step changeover at the rise of RST.
+     - ``test_path`` prints the test-path gain, the mode difference (six
+       seeds, row mode_difference_seeds) and the gap weight at every corner;
+       ``testmux_timing`` prints the settling of inp from VDET, VTEST and
+       VREP; ``trim`` on six seeds (row offset_after_trim, open in
+       signoff/pending).
+   * - V2
+     - The windows open from different states of O, and the zero-input
+       difference at code 32 moved from 0.09 mV at 1.8 V to 0.71 mV at
+       1.9 V at tt and sat near 1.2 mV at ff_hot.
+     - serious
+     - The cause was the trim DAC, not O alone: its steering switches sat
+       between switch and cascode with their gates at VDD, and their sink
+       nodes followed the late integrator by an amount set by VDD. The
+       steering gates now swing to VRST, so each switch is a cascode, the
+       pass devices are 4 um, and a three-unit fixed sink on the early side
+       centres the range. The late window's opening pull-down is 0.60 um so
+       both windows are equally long. Integrator dummies and a dummy edge
+       before the early window were tried and dropped (doc/failures).
+     - ``window_edges`` prints O at both openings and the window lengths;
+       ``integrator`` at every corner and at 1.7 and 1.9 V (rows
+       zero_input_offset and zero_input_offset_supply_tt, 0.2 mV at tt);
+       ``trim_drift`` trims at typical and re-measures at 1.7 and 1.9 V and
+       at -40 and 85 C (row offset_drift).
+   * - V3
+     - The transconductor's mirror is the slow half: 78% of a step's charge
+       in the first ns, window_gain_match 4.4% at tt and 6.8% at ff_hot.
+     - serious
+     - The window gain match came from the trim DAC and the window lengths
+       (see V2) and is now met at every corner. The mirror itself is
+       unchanged after three sizing attempts (doc/failures), because an LVT
+       PMOS at its minimum length of 0.35 um has a transit time near 0.1 ns
+       at any width. At ff_hot the input-side cascode is in triode because
+       VPC sits 0.84 V below VDD.
+     - ``ota_dc`` prints the first-ns share and the cascode margins (row
+       mirror_headroom); ``integrator`` (row window_gain_match).
+   * - V4
+     - The trim range was met only in tester units; with the level on VDET
+       the half-span was 6.3 mV at ss_cold and the LSB spread 1.9 times over
+       the corners.
+     - serious
+     - The DAC reference is now a Vgs/R source less a PTAT sink, and the
+       replica has the unit's width, so the unit current follows the pair's
+       gm. The cascoded steering removed a kick that scaled with the code.
+     - ``trim_range`` refers every input-referred figure to a level on VDET
+       and prints the tester-unit range and LSB beside it (rows trim_range,
+       trim_lsb, trim_range_tester).
+   * - Noise
+     - The comparator term was a formula whose phase length was taken from
+       the STROBE pin and so included the strobe delay.
+     - minor
+     - The comparator term comes from .noise: the tail and pair are held
+       halfway through the first phase and their differential drain current
+       noise is weighted by that phase. The pair grew from 4 to 8 um; 16 and
+       32 um lowered the estimate further but left DOUT unswitched at
+       ss_cold (doc/failures).
+     - ``noise`` (stretch row, open).
+   * - CPU
+     - A trim search takes more than the 6-minute budget of one core.
+     - serious
+     - Not met. The settling frame of each step was kept because the first
+       frames after a reset differ from the steady decision near the trip
+       (doc/failures). The search was not timed on an extracted core, which
+       is not drawn yet.
+     - ``trim`` prints the steps and CPU time of every search;
+       search_cpu in signoff/pending.
+   * - Ramps
+     - Start-up after 10 ns and slow supply ramps, and the trim re-measured
+       at the supply ends, were not run.
+     - minor
+     - ``make ramps`` runs the start-up bench at every corner after 10 ns
+       and 100 us ramps and writes doc/ramps.md; ``trim_drift`` re-measures
+       the trimmed offset at the supply and temperature ends.
+     - doc/ramps.md; row offset_drift.
+
+Changes reviewed and rejected
+-----------------------------
+
+A feed-forward capacitor of about 100 fF from INP to O in the transconductor
+was proposed to complete the mirror's lagging half at high frequency. A fresh
+reviewer found it fatal before any design work was kept:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 10 40
+
+   * - Case
+     - Failing case
+     - Severity
+     - Consequence
+   * - F1
+     - The capacitor puts 133 fF on O, so charge that reaches an integrator
+       before its window keeps 0.61 of its value instead of 0.86, and the
+       early and late DAC weights split by 1.9 to 2.5 codes.
+     - fatal
+     - zero_input_offset and decode_typical fail at code 32.
+   * - F2
+     - O, the capacitor and inp form a positive loop whose gain grows with
+       the resistance behind inp, 0.14 in normal mode and about 0.6 in test
+       mode, so a test-mode trim does not hold in normal mode.
+     - fatal
+     - offset_after_trim and mode_difference fail.
+   * - F3
+     - The capacitor adds a zero but leaves the mirror's pole and its slow
+       tail in place, so the changeover residue's weight falls by only
+       about a fifth.
+     - serious
+     - The six-seed mode difference stays near -0.08 to +0.27 mV.
+   * - F4, F5
+     - MIM capacitance moves against gm times the lag over the corners, and
+       a capacitor sized for full cancellation takes the test-mode loop gain
+       to about 1.
+     - serious
+     - No fixed capacitor tracks; stability would need its own bench.
