@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] corner.tcl]
 
 namespace eval search {
     variable lsb 0.30e-3
+    variable lsb_max 0.60e-3    ;# largest tester-unit LSB over the corners and seeds
     variable resolution 20e-6
     variable strobes 8
     variable codes 64
@@ -182,6 +183,7 @@ proc search::worst {trip_test trip_normal} {
 
 proc search::trim {measure} {
     variable lsb
+    variable lsb_max
     variable resolution
     variable codes
     variable mid_code
@@ -193,13 +195,17 @@ proc search::trim {measure} {
     set code_sar [sar $measure]
 
     # TRIP AT THE SAR CODE AND ITS NEIGHBOUR
-    set at_sar [bisect $measure sar_code test $code_sar [expr {0.5 * $lsb}] $lsb]
+    # Both brackets reach one largest LSB from the SAR trip, because the
+    # tester-unit LSB spreads by half over the corners and a bracket move
+    # costs a whole bisection.
+    set reach [expr {0.5 * $lsb_max + $resolution}]
+    set at_sar [bisect $measure sar_code test $code_sar [expr {$reach - 2 * $resolution}] $reach]
     set trip_sar [dict get $at_sar trip]
     set neighbour [expr {$trip_sar > 0 ? $code_sar + 1 : $code_sar - 1}]
     set trip_neighbour ""
     if {$neighbour >= 0 && $neighbour < $codes} {
         set at_neighbour [bisect $measure neighbour test $neighbour \
-                              [expr {$trip_sar - ($neighbour - $code_sar) * $lsb}] $lsb]
+                              [expr {$trip_sar - ($neighbour - $code_sar) * ($reach - 2 * $resolution)}] $reach]
         set trip_neighbour [dict get $at_neighbour trip]
     } else {
         lappend warnings "code $code_sar is at the end of the trim range"

@@ -105,7 +105,20 @@ test search-1.8 {a SAR code at mid-scale reuses the untrimmed trip} -body {
     set result [run_standin 0.1e-3 0.28e-3]
     list [dict get $result code] [dict get $result steps] [format %.5f [expr {[dict get $result trip_test] * 1e3}]] \
         [expr {abs([dict get $result offset_before] - 0.1e-3) <= 20e-6}]
-} -result {32 21 0.09625 1}
+} -result {32 21 0.11000 1}
+
+# With a 0.55 mV LSB the untrimmed bracket, built from the measured step,
+# takes one bisection more than at 0.28 mV, so 27 steps is the plan without a
+# bracket move.
+test search-1.9 {a 0.55 mV LSB, as at ss_cold, needs no bracket move, both signs} -body {
+    set found {}
+    foreach offset {3.1e-3 -2.2e-3} {
+        set result [run_standin $offset 0.55e-3 1 0.30e-3]
+        set problems [lsearch -all -inline -not -glob [misses $result $offset 0.55e-3] "* steps"]
+        lappend found $problems [expr {[dict get $result steps] <= 27}]
+    }
+    return $found
+} -result {{} 1 {} 1}
 
 # THE CHECKS CATCH A WRONG SEARCH
 test search-2.1 {a slice with twice the LSB misses the tolerance} -body {
