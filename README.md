@@ -68,6 +68,9 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make trim SEED=3 CORNER=tt` | the tester's search on transistors: the code, the offsets before and after trim, and the normal-mode offset at the code found |
+| `tclsh tester/trim.tcl -drift tt 0` | the same search, then the normal-mode offset at the code found, re-measured at 1.7 and 1.9 V and at -40 and 85 C |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges that the sign-off corners do not hold; writes doc/crossings.md |
+| `make ramps` | the start-up bench at every corner after 10 ns and 100 us supply ramps; writes doc/ramps.md |
 | `make bench DECK=benches/NAME.sp CORNER=tt` | one bench at one corner, outside sign-off |
 | `make test` | the tcltest suite alone |
 | `tclsh model/noise.tcl tt` | the noise estimate alone |

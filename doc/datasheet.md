@@ -39,9 +39,12 @@ their pins, so that the windows line up with the lag of the detector path and
 the transconductor, and the comparator's strobe is delayed by the same amount
 plus two stages, so that it evaluates only after the late window switch is
 off. The dump switch conducts whenever neither window switch does. The DAC
-sinks (2k - 61) Iu more from the late integrator than from the early one at
+sinks (2k - 66) Iu more from the late integrator than from the early one at
 code k, from the release of RST to the strobe, and steers its current to VRST
-while RST is high. DOUT holds its value until the next strobe, and the counter
+while RST is high. Its steering switches have their gates swung between VSS
+and VRST, so each works as a cascode above its sink, and the unit current
+comes from a reference that follows the transconductor's gm, so the trim step
+referred to VDET holds over the corners. DOUT holds its value until the next strobe, and the counter
 takes it at the next rise of WIN_E.
 
 In test mode the mux connects VTEST to the transconductor from the rise of RST
@@ -119,9 +122,21 @@ switches move, and settles to about 2 mV of the right sign before the strobe.
   them unequally and acted as 1.6 mV of hysteresis.
 - The transconductor's mirror is sized for speed (W 12 um, L 0.35 um LVT)
   instead of gain. Its gain is about 220 at O = 1.2 V against the plan's 500.
-- The DAC unit is 0.9 um wide against the 1.5 um replica unit in the bias,
-  and a fixed two-unit sink on the late side centres the trim range on the
-  systematic early-late difference.
+- The DAC reference is a Vgs/R current less a PTAT current, not their sum,
+  and its replica has the unit's width. With the sum the input-referred LSB
+  spread by 1.9 times over the corners, because the PTAT share fell faster
+  than the pair's gm at ss_cold.
+- The DAC's steering switches are cascodes with their gates at VRST, its pass
+  devices are 4 um, its sinks are L 18.6 um against the 20 um replica, and a
+  fixed three-unit sink on the early side centres the range. With the gates at
+  VDD the sink nodes followed the late integrator by an amount set by VDD,
+  which made the zero-input difference move by 0.6 mV from 1.8 to 1.9 V.
+- The late window's opening pull-down is 0.60 um against 0.65 um for the
+  early one, because the test mux loads WIN_E and the two windows otherwise
+  differ in length by 8 to 16 ps.
+- The comparator's input pair is 8 um (two 4 um fingers). A wider pair lowers
+  its noise further but, at ss_cold and -40 C, couples the strobe into both
+  integrators enough to turn a 1 mV decision.
 - The test mux connects the new source before it disconnects the old one,
   with 4 um switches. With the old source let go first, the switch charge
   kicked the transconductor input by up to 68 mV and left 1.5 to 1.8 mV
@@ -129,7 +144,9 @@ switches move, and settles to about 2 mV of the right sign before the strobe.
   tester needs about 1.4 times the level on VTEST to move the decision as far
   as a level on VDET does.
 - The trim search takes the LSB from the two codes it measures, and weighs the
-  mode difference when it picks between them.
+  mode difference when it picks between them. The brackets of the SAR code
+  and its neighbour reach 0.6 mV in tester units, the largest LSB over the
+  corners, so that an ss_cold part needs no bracket move.
 - The tester fixture deskews each channel, as a tester does, so that the pins
   carry the frame times at typical.
 
