@@ -129,6 +129,15 @@ let gm_step = (i_after - i_before) / (v_after - v_before)
 let step_charge_pct = 100 * (q_first - i_before * 1n) / (gm_step * (v_first - v_before * 1n))
 echo "step_charge_pct = $&step_charge_pct"
 
+* half-value and 10% settling times of the output current, from the start of the step
+let half_level = i_before + 0.5 * (i_after - i_before)
+meas tran t_half when iout=$&half_level cross=1 from=1n
+let step_half_ps = (t_half - 1n) * 1e12
+let outside = (abs(iout - i_after) gt 0.1 * abs(i_after - i_before)) * (time gt 1n) * (time lt 9.9n)
+let step_settle_ps = (vecmax(outside * time) - 1n) * 1e12
+echo "step_half_ps = $&step_half_ps"
+echo "step_settle_ps = $&step_settle_ps"
+
 * recovery after o is kicked by 100 mV either way with 20 ps edges, from the end of each edge
 alterparam step=0
 alterparam kick=0.1
