@@ -27,6 +27,25 @@ unsettled and moves the input-referred offset by 0.7 mV, more than half of
 what a 1 mV pulse is worth. The three-unit fixed sink of the DAC centres the
 difference at the nominal gap only, so finding V2 is centred, not removed.
 
+## First attempt
+
+The dump gate is pulled down through two series NMOS of 4 um, so the dump
+turns on late in the gap. We tried them at 8 um, and then the dump PMOS at
+16 um as well (integrator through tester/rundeck.tcl, schematic drivers,
+zero-input difference as a magnitude):
+
+| Change | tt | ss_cold | ss_cold, gap 80 ps | ff_hot |
+|---|---|---|---|---|
+| none | 0.004 mV | 0.063 mV | 0.757 mV | 0.076 mV |
+| dump pull-down 8 um | 0.118 mV | 0.332 mV | 0.243 mV | not run |
+| and dump PMOS 16 um | 0.260 mV | 0.029 mV | 0.199 mV | 0.482 mV |
+
+A faster dump cuts the dependence on the gap from 0.69 mV to 0.09 to 0.17 mV
+at ss_cold, but the early and late windows then open from states that differ
+in another way, which the fixed sink no longer centres, and the difference
+spreads by about 0.45 mV over the corners. The schematic keeps the present
+dump until the centring is worked out with it.
+
 Next step: a dump that settles O within the shortest gap that the pin timing
 allows (a stronger dump switch or one driven straight from the pins), or an
 early window that opens after the same dump history. The row
