@@ -221,15 +221,15 @@ C {devices/lab_pin.sym} 600 720 0 0 {name=l45 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 640 720 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {closes the Vgs/R loop} 680 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 720 0 0 {name=M10
-W=4
-L=1
+W=16
+L=4
 nf=1
 mult=1
-ad=1.16
-as=1.16
-pd=8.58
-ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=4.64
+as=4.64
+pd=32.58
+ps=32.58
+nrd=0.018 nrs=0.018
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 1060 690 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 750 0 0 {name=l48 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 1020 720 0 0 {name=l49 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 1060 720 0 0 {name=l50 sig_type=std_logic lab=VDD}
-T {Vgs/R mirror diode} 1100 760 0 0 0.2 0.2 {}
+T {Vgs/R mirror diode, L 4 um so that M13 follows it to about 1.4%} 1100 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 720 0 0 {name=M11
 W=4
 L=1
@@ -259,34 +259,34 @@ C {devices/lab_pin.sym} 1440 720 0 0 {name=l53 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 1480 720 0 0 {name=l54 sig_type=std_logic lab=VDD}
 T {feeds M8} 1520 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 720 0 0 {name=M12
-W=2.55
-L=1
+W=3.8
+L=4
 nf=1
 mult=1
-ad=0.7395
-as=0.7395
-pd=5.68
-ps=5.68
-nrd=0.1137 nrs=0.1137
+ad=1.102
+as=1.102
+pd=8.18
+ps=8.18
+nrd=0.0763 nrs=0.0763
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1900 690 0 0 {name=l55 sig_type=std_logic lab=VDAC}
+C {devices/lab_pin.sym} 1900 690 0 0 {name=l55 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 1900 750 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1860 720 0 0 {name=l57 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1900 720 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {PTAT sink, 1.4 uA at tt. Taking a PTAT share out of the Vgs/R current makes the unit rise at the slow, cold corner, where gm and the level gain at VDET fall} 1940 760 0 0 0.2 0.2 {}
+T {PTAT share into the Vgs/R mirror, 1.0 uA at tt. It lowers the unit at the slow, cold corner and raises it at the fast, hot one, as gm and the level gain at VDET do; W sets the slow and fast LSB equal} 1940 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 980 0 0 {name=M13
-W=4.65
-L=1
+W=15.2
+L=4
 nf=1
 mult=1
-ad=1.3485
-as=1.3485
-pd=9.88
-ps=9.88
-nrd=0.0624 nrs=0.0624
+ad=4.408
+as=4.408
+pd=30.98
+ps=30.98
+nrd=0.0191 nrs=0.0191
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -295,12 +295,12 @@ C {devices/lab_pin.sym} 220 950 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 1010 0 0 {name=l60 sig_type=std_logic lab=VDAC}
 C {devices/lab_pin.sym} 180 980 0 0 {name=l61 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 220 980 0 0 {name=l62 sig_type=std_logic lab=VDD}
-T {Vgs/R source, 6.7 uA at tt, leaves 5.3 uA for the replica (LSB near 0.29 mV at VDET)} 260 1020 0 0 0.2 0.2 {}
+T {replica source, 6.5 uA at tt, Vgs/R plus the PTAT share} 260 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 980 0 0 {name=M14
 W=0.9
 L=20
 nf=1
-mult=160
+mult=193
 ad=0.261
 as=0.261
 pd=2.38
@@ -314,7 +314,7 @@ C {devices/lab_pin.sym} 640 950 0 0 {name=l63 sig_type=std_logic lab=VDAC}
 C {devices/lab_pin.sym} 640 1010 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 600 980 0 0 {name=l65 sig_type=std_logic lab=VDAC}
 C {devices/lab_pin.sym} 640 980 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {replica of the DAC unit at the unit's own width, 160 units, so that the narrow-width shift of Vt tracks over corners} 680 1020 0 0 0.2 0.2 {}
+T {replica, the DAC unit cell itself. The unit count sets the unit current, 33.8 nA at tt for an LSB near 0.275 mV at VDET} 680 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 980 0 0 {name=M15
 W=0.42
 L=20

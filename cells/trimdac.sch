@@ -57,14 +57,14 @@ C {devices/lab_pin.sym} 640 200 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {RST inverter} 680 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MS0
 W=0.9
-L=18.6
+L=20
 nf=1
 mult=1
 ad=0.261
 as=0.261
 pd=2.38
 ps=2.38
-nrd=0.1933 nrs=0.1933
+nrd=0.3222 nrs=0.3222
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 1060 170 0 0 {name=l9 sig_type=std_logic lab=k0}
 C {devices/lab_pin.sym} 1060 230 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l11 sig_type=std_logic lab=VDAC}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {bit 0 sink, 1 unit. L 18.6 um against the 20 um replica of the bias puts the LSB near 0.29 mV at VDET at tt and keeps 31 LSB above 8 mV at ff_hot} 1100 240 0 0 0.2 0.2 {}
+T {bit 0 sink, 1 unit, the same cell as the replica in the bias} 1100 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 200 0 0 {name=ML0
 W=0.42
 L=0.15
@@ -152,14 +152,14 @@ C {devices/lab_pin.sym} 640 460 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {TRIM0 inverter} 680 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 460 0 0 {name=MS1
 W=0.9
-L=18.6
+L=20
 nf=1
 mult=2
 ad=0.261
 as=0.261
 pd=2.38
 ps=2.38
-nrd=0.1933 nrs=0.1933
+nrd=0.3222 nrs=0.3222
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -247,14 +247,14 @@ C {devices/lab_pin.sym} 640 720 0 0 {name=l48 sig_type=std_logic lab=VDD}
 T {TRIM1 inverter} 680 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 720 0 0 {name=MS2
 W=0.9
-L=18.6
+L=20
 nf=1
 mult=4
 ad=0.261
 as=0.261
 pd=2.38
 ps=2.38
-nrd=0.1933 nrs=0.1933
+nrd=0.3222 nrs=0.3222
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -342,14 +342,14 @@ C {devices/lab_pin.sym} 640 980 0 0 {name=l68 sig_type=std_logic lab=VDD}
 T {TRIM2 inverter} 680 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 980 0 0 {name=MS3
 W=0.9
-L=18.6
+L=20
 nf=1
 mult=8
 ad=0.261
 as=0.261
 pd=2.38
 ps=2.38
-nrd=0.1933 nrs=0.1933
+nrd=0.3222 nrs=0.3222
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -437,14 +437,14 @@ C {devices/lab_pin.sym} 640 1240 0 0 {name=l88 sig_type=std_logic lab=VDD}
 T {TRIM3 inverter} 680 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1240 0 0 {name=MS4
 W=0.9
-L=18.6
+L=20
 nf=1
 mult=16
 ad=0.261
 as=0.261
 pd=2.38
 ps=2.38
-nrd=0.1933 nrs=0.1933
+nrd=0.3222 nrs=0.3222
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -532,14 +532,14 @@ C {devices/lab_pin.sym} 640 1500 0 0 {name=l108 sig_type=std_logic lab=VDD}
 T {TRIM4 inverter} 680 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1500 0 0 {name=MS5
 W=0.9
-L=18.6
+L=20
 nf=1
 mult=32
 ad=0.261
 as=0.261
 pd=2.38
 ps=2.38
-nrd=0.1933 nrs=0.1933
+nrd=0.3222 nrs=0.3222
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -802,7 +802,7 @@ C {devices/lab_pin.sym} 1040 2250 0 0 {name=l165 sig_type=std_logic lab=VDAC}
 C {devices/lab_pin.sym} 1040 2310 0 0 {name=l166 sig_type=std_logic lab=VSS}
 T {DAC gate line} 1070 2320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2200 0 0 {name=MSF
-L=18.6
+L=20
 W=0.9
 nf=1
 mult=3
@@ -810,7 +810,7 @@ ad=0.261
 as=0.261
 pd=2.38
 ps=2.38
-nrd=0 nrs=0
+nrd=0.3222 nrs=0.3222
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
