@@ -4,6 +4,11 @@ trim_range: integrator difference over the trim codes, referred to a level on VD
 
 .param test_en=0 strobe_en=0
 
+* ACCURACY
+* The unit is a 2.6 mV difference of two 1.2 V nodes, which the include's reltol
+* resolves only to about 1.4%, so this bench tightens it.
+.options reltol=1e-6
+
 * The input-referred unit is the VDET level in normal mode that moves the
 * difference by as much as the code does, taken at mid-scale with a 1 mV level.
 * The tester unit is the same for a VTEST level in test mode, printed under
