@@ -176,9 +176,10 @@ the schematic, in the bench named beside them.
        the half-span was 6.3 mV at ss_cold and the LSB spread 1.9 times over
        the corners.
      - serious
-     - The DAC reference is now a Vgs/R source less a PTAT sink, and the
-       replica has the unit's width, so the unit current follows the pair's
-       gm. The cascoded steering removed a kick that scaled with the code.
+     - The DAC reference is now a Vgs/R current with a PTAT current fed into
+       its mirror diode, and the replica is made of the DAC's own sink, so
+       the unit current follows the pair's gm over the corners (spread 3%).
+       The cascoded steering removed a kick that scaled with the code.
      - ``trim_range`` refers every input-referred figure to a level on VDET
        and prints the tester-unit range and LSB beside it (rows trim_range,
        trim_lsb, trim_range_tester).
@@ -209,6 +210,58 @@ the schematic, in the bench named beside them.
        and 100 us ramps and writes doc/ramps.md; ``trim_drift`` re-measures
        the trimmed offset at the supply and temperature ends.
      - doc/ramps.md; row offset_drift.
+
+Review of the trim DAC change
+-----------------------------
+
+The cascoded steering of the trim DAC (V2) was a change of the DAC's
+topology, so a fresh reviewer worked it through by hand before it landed.
+Nothing was fatal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and where it stands
+   * - D1
+     - The LSB spread over the corners was 1.27, leaving 4% of range at
+       ff_hot, and the L 1 um Vgs/R mirror moved the unit current by about
+       5% with mismatch.
+     - serious
+     - The PTAT current now goes into the Vgs/R mirror diode instead of
+       being sunk from VDAC, and the mirror is L 4 um. The spread over the
+       corners is 3% and the unit current spreads by 2.1% over seeds. The LSB
+       still spreads by 4.6% over seeds, through the beta multiplier's own
+       mirror and the tail, and one seed of ten has a half-span of 7.97 mV.
+     - ``trim_range`` at every corner (row trim_range) and on six seeds
+       (row trim_range_seeds, printed); doc/failures/bias-lsb-mismatch.md.
+   * - D2
+     - At an LSB of 0.293 mV at tt the offset-after-trim residual reaches
+       0.2 mV at a DNL of 2 sigma on the 31 to 32 step.
+     - serious
+     - The LSB at tt is 0.274 mV, and the sinks are back at the replica's
+       length, the ratio set by the replica's unit count. The units match
+       to about 2.6%, not 0.5%, so a 1.35 LSB step on one seed can still
+       leave 0.205 mV.
+     - ``trimdac_steps`` on six seeds (row dac_mid_step);
+       ``trim`` (row offset_after_trim, open).
+   * - D3
+     - The search's fixed 0.3 mV bracket is narrower than the 0.55 mV tester
+       LSB at ss_cold, which costs a bracket move on about one part in five.
+     - minor
+     - The SAR code's and its neighbour's brackets reach the largest LSB of
+       the corners.
+     - tcltest search-1.9 (a 0.55 mV stand-in needs no move).
+   * - D4
+     - The code-63 current needs VRST, and the start-up bench held VRST at
+       1.2 V from the start.
+     - minor
+     - VRST follows the supply ramp, and once lags it by 1 us.
+     - ``startup`` (rows bias_startup and startup_vrst_late).
 
 Changes reviewed and rejected
 -----------------------------

@@ -122,13 +122,16 @@ switches move, and settles to about 2 mV of the right sign before the strobe.
   them unequally and acted as 1.6 mV of hysteresis.
 - The transconductor's mirror is sized for speed (W 12 um, L 0.35 um LVT)
   instead of gain. Its gain is about 220 at O = 1.2 V against the plan's 500.
-- The DAC reference is a Vgs/R current less a PTAT current, not their sum,
-  and its replica has the unit's width. With the sum the input-referred LSB
-  spread by 1.9 times over the corners, because the PTAT share fell faster
-  than the pair's gm at ss_cold.
+- The DAC reference is a Vgs/R current whose mirror diode also takes a PTAT
+  current, and its replica is 193 units of the DAC's own sink. With PTAT
+  plus Vgs/R the input-referred LSB spread by 1.9 times over the corners,
+  because the PTAT share fell faster than the pair's gm at ss_cold; now the
+  spread is 3%. The Vgs/R mirror is L 4 um, so that its mismatch moves the
+  unit current by about 2% rather than 7%.
 - The DAC's steering switches are cascodes with their gates at VRST, its pass
-  devices are 4 um, its sinks are L 18.6 um against the 20 um replica, and a
-  fixed three-unit sink on the early side centres the range. With the gates at
+  devices are 4 um, and a fixed three-unit sink on the early side centres the
+  range. The code-63 current therefore needs VRST as well as the bias, and the
+  start-up bench ramps VRST with the supply and once 1 us behind it. With the gates at
   VDD the sink nodes followed the late integrator by an amount set by VDD,
   which made the zero-input difference move by 0.6 mV from 1.8 to 1.9 V.
 - The late window's opening pull-down is 0.60 um against 0.65 um for the
