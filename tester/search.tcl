@@ -229,46 +229,58 @@ proc search::trim {measure} {
     set offset_before [dict get $before trip]
 
     lassign [pick $code_sar $trip_sar $neighbour $trip_neighbour] code trip_test
-
-    # NORMAL-MODE TRIP
-    set normal [bisect $measure normal normal $code $trip_test $lsb]
-    set trip_normal [dict get $normal trip]
-
-    # THE OTHER CODE, WHERE THE MODE DIFFERENCE FAVOURS IT
-    # The normal-mode trip sits a nearly fixed mode difference away from the
-    # test-mode one. Where the other code's predicted worst magnitude is
-    # smaller, its normal-mode trip is measured and the smaller worst kept.
     if {$code == $code_sar} {
         lassign [list $neighbour $trip_neighbour] other trip_other
     } else {
         lassign [list $code_sar $trip_sar] other trip_other
     }
-    set difference [expr {$trip_normal - $trip_test}]
-    set kept [worst $trip_test $trip_normal]
-    if {$other ne "" && [worst $trip_other [expr {$trip_other + $difference}]] + $resolution < $kept} {
+
+    # NORMAL-MODE TRIPS AT BOTH CODES
+    # The test-mode trips are in tester units. The step between the two codes
+    # in normal mode over the same step in test mode is the test-path gain,
+    # which refers the trimmed test-mode trip to VDET. One step read to 10 uV
+    # at each end gives the gain to a few percent, too coarse for the
+    # untrimmed trip, which stays in tester units. At the end of the range
+    # there is no second code, and the test-mode trip stays in tester units.
+    set normal [bisect $measure normal normal $code $trip_test $lsb]
+    set trip_normal [dict get $normal trip]
+    set gain 1.0
+    set checked [list $normal]
+    if {$other ne ""} {
         set normal_other [bisect $measure normal_other normal $other \
-                              [expr {$trip_other + $difference}] $lsb]
+                              [expr {$trip_normal + $trip_other - $trip_test}] $lsb]
+        lappend checked $normal_other
         set trip_normal_other [dict get $normal_other trip]
-        if {[worst $trip_other $trip_normal_other] < $kept} {
+        set gain [expr {($trip_normal_other - $trip_normal) / ($trip_other - $trip_test)}]
+        if {$gain < 0.3 || $gain > 2.0} {
+            error "test-path gain [format %.3g $gain] from codes $code and $other is out of range"
+        }
+
+        # The other code wins where its larger magnitude is smaller
+        if {[worst [expr {$gain * $trip_other}] $trip_normal_other] < [worst [expr {$gain * $trip_test}] $trip_normal]} {
             set code $other
             set trip_test $trip_other
             set trip_normal $trip_normal_other
-            set normal $normal_other
         }
     }
 
+    set results [list "untrimmed trip" $before "trip at code $code_sar" $at_sar \
+                     "trip at code $neighbour" $at_neighbour]
+    foreach one $checked {
+        lappend results "normal-mode trip" $one
+    }
     set pinned {}
-    foreach {name result} [list "untrimmed trip" $before "trip at code $code_sar" $at_sar \
-                               "trip at code $neighbour" $at_neighbour "normal-mode trip" $normal] {
+    foreach {name result} $results {
         if {[dict get $result pinned] ne "none"} {
             lappend pinned "$name lies beyond its bracket and its last move"
         }
     }
 
-    dict create code $code code_sar $code_sar neighbour $neighbour \
-        offset_before $offset_before trip_sar $trip_sar trip_neighbour $trip_neighbour \
-        trip_test $trip_test trip_normal $trip_normal \
-        offset_after [worst $trip_test $trip_normal] \
+    dict create code $code code_sar $code_sar neighbour $neighbour gain $gain \
+        offset_before $offset_before \
+        trip_sar $trip_sar trip_neighbour $trip_neighbour \
+        trip_test [expr {$gain * $trip_test}] trip_test_tester $trip_test trip_normal $trip_normal \
+        offset_after [worst [expr {$gain * $trip_test}] $trip_normal] \
         lsb_measured $step warnings $warnings pinned $pinned
 }
 

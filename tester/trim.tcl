@@ -145,6 +145,8 @@ dict with result {
     figure offset_before_signed_mv [millivolts $offset_before]
     figure offset_before_mv [millivolts [expr {abs($offset_before)}]]
     figure offset_test_mv [millivolts $trip_test]
+    figure offset_test_tester_mv [millivolts $trip_test_tester]
+    figure test_path_gain [format %.4f $gain]
     figure offset_normal_mv [millivolts $trip_normal]
     figure offset_after_mv [millivolts $offset_after]
 }

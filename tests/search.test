@@ -6,25 +6,28 @@ source [file join $root tester search.tcl]
 set cases [file join $root tests cases]
 
 # STAND-IN MEASUREMENT
-# A stand-in for the slice: a comparator whose trip point at code k is
-# offset - (k - 32) x lsb. Sign -1 swaps the trim's direction.
-proc standin {offset lsb sign difference phase mode code level} {
+# A stand-in for the slice: a comparator whose input-referred trip point at
+# code k is offset - (k - 32) x lsb. Sign -1 swaps the trim's direction. In
+# test mode the trip is read in tester units, divided by the test-path gain.
+proc standin {offset lsb sign difference gain phase mode code level} {
     global standin_steps
     incr standin_steps
     set trip [expr {$offset - $sign * ($code - 32) * $lsb}]
     if {$mode eq "normal"} {
         set trip [expr {$trip + $difference}]
+    } else {
+        set trip [expr {$trip / $gain}]
     }
     expr {$level < $trip ? 8 : ($level > $trip ? 0 : 4)}
 }
 
-proc run_standin {offset lsb {sign 1} {search_lsb 0.28e-3} {difference 0.0}} {
+proc run_standin {offset lsb {sign 1} {search_lsb 0.28e-3} {difference 0.0} {gain 1.0}} {
     global standin_steps
     set standin_steps 0
     set saved $search::lsb
     set search::lsb $search_lsb
     try {
-        set result [search::trim [list standin $offset $lsb $sign $difference]]
+        set result [search::trim [list standin $offset $lsb $sign $difference $gain]]
     } finally {
         set search::lsb $saved
     }
@@ -33,7 +36,9 @@ proc run_standin {offset lsb {sign 1} {search_lsb 0.28e-3} {difference 0.0}} {
 
 # Lists every way the result misses the stand-in's known answer: the best
 # code, the offset before trim to 20 uV, the residual within LSB/2 + 20 uV,
-# 26 steps.
+# 31 steps (6 SAR, 5 for each of four bisections in test mode and two in
+# normal mode, less the 4 of the SAR code's bracket that the 5 of its own
+# replace).
 proc misses {result offset lsb} {
     set problems {}
     set best 0
@@ -57,7 +62,7 @@ proc misses {result offset lsb} {
             lappend problems "$name [dict get $result $name], expected $residual"
         }
     }
-    if {[dict get $result steps] != 26} {
+    if {[dict get $result steps] != 31} {
         lappend problems "[dict get $result steps] steps"
     }
     return $problems
@@ -103,19 +108,19 @@ test search-1.7 {an offset beyond the trim range is reported, not hidden} -body 
 
 test search-1.8 {a SAR code at mid-scale reuses the untrimmed trip} -body {
     set result [run_standin 0.1e-3 0.28e-3]
-    list [dict get $result code] [dict get $result steps] [format %.5f [expr {[dict get $result trip_test] * 1e3}]] \
+    list [dict get $result code] [dict get $result steps] [format %.5f [expr {[dict get $result trip_test_tester] * 1e3}]] \
         [expr {abs([dict get $result offset_before] - 0.1e-3) <= 20e-6}]
-} -result {32 21 0.11000 1}
+} -result {32 26 0.11000 1}
 
 # With a 0.55 mV LSB the untrimmed bracket, built from the measured step,
-# takes one bisection more than at 0.28 mV, so 27 steps is the plan without a
+# takes one bisection more than at 0.28 mV, so 32 steps is the plan without a
 # bracket move.
 test search-1.9 {a 0.55 mV LSB, as at ss_cold, needs no bracket move, both signs} -body {
     set found {}
     foreach offset {3.1e-3 -2.2e-3} {
         set result [run_standin $offset 0.55e-3 1 0.30e-3]
         set problems [lsearch -all -inline -not -glob [misses $result $offset 0.55e-3] "* steps"]
-        lappend found $problems [expr {[dict get $result steps] <= 27}]
+        lappend found $problems [expr {[dict get $result steps] <= 32}]
     }
     return $found
 } -result {{} 1 {} 1}
@@ -185,20 +190,47 @@ test search-3.1 {a mode difference that favours the other code moves the choice}
 test search-3.2 {a mode difference that does not favour the other code leaves the choice} -body {
     set result [run_standin 1.70e-3 0.28e-3 1 0.28e-3 -0.22e-3]
     list [dict get $result code] [dict get $result steps]
-} -result {38 26}
+} -result {38 31}
+
+# TEST-PATH GAIN
+# Offset 1.85 mV on a 0.274 mV LSB puts code 38 at +0.206 mV and code 39 at
+# -0.068 mV referred to VDET; with a test-path gain of 0.72 the tester reads
+# +0.286 and -0.094 mV.
+test gain-1.1 {the trimmed test-mode trip is referred to VDET, test mode the larger} -body {
+    set result [run_standin 1.85e-3 0.274e-3 1 0.28e-3 -0.15e-3 0.72]
+    list [dict get $result code] [expr {abs([dict get $result offset_after] - 0.206e-3) <= 20e-6}] \
+        [expr {abs([dict get $result trip_test_tester] - 0.286e-3) <= 20e-6}] \
+        [expr {abs([dict get $result gain] - 0.72) <= 0.06}]
+} -result {38 1 1 1}
+
+test gain-1.2 {the trimmed test-mode trip is referred to VDET, normal mode the larger} -body {
+    set result [run_standin 1.85e-3 0.274e-3 1 0.28e-3 0.20e-3 0.72]
+    list [dict get $result code] [expr {abs([dict get $result offset_after] - 0.132e-3) <= 20e-6}] \
+        [expr {abs([dict get $result trip_test] + 0.068e-3) <= 20e-6}]
+} -result {39 1 1}
+
+# A stand-in whose normal-mode trip does not follow the code
+proc flat_standin {offset lsb phase mode code level} {
+    set trip [expr {$mode eq "normal" ? $offset : $offset - ($code - 32) * $lsb}]
+    expr {$level < $trip ? 8 : ($level > $trip ? 0 : 4)}
+}
+
+test gain-1.3 {a normal-mode trip that ignores the code fails the search} -body {
+    search::trim [list flat_standin 1.0e-3 0.28e-3]
+} -returnCodes error -match glob -result {test-path gain * is out of range}
 
 test bisect-1.1 {a known trip is found to the resolution} -body {
-    set result [search::bisect [list standin 0.123e-3 0.28e-3 1 0.0] before test 32 0.0 0.28e-3]
+    set result [search::bisect [list standin 0.123e-3 0.28e-3 1 0.0 1.0] before test 32 0.0 0.28e-3]
     list [expr {abs([dict get $result trip] - 0.123e-3) <= 10e-6}] [dict get $result pinned]
 } -result {1 none}
 
 test bisect-1.2 {a trip beyond every move is pinned at the far edge} -body {
-    set result [search::bisect [list standin 5e-3 0.28e-3 1 0.0] before test 32 0.0 0.28e-3]
+    set result [search::bisect [list standin 5e-3 0.28e-3 1 0.0 1.0] before test 32 0.0 0.28e-3]
     list [format %.2e [dict get $result trip]] [dict get $result pinned] [dict get $result moves]
 } -result {1.96e-03 high 3}
 
 test bisect-1.3 {a trip below the bracket moves it down} -body {
-    set result [search::bisect [list standin -0.7e-3 0.28e-3 1 0.0] before test 32 0.0 0.28e-3]
+    set result [search::bisect [list standin -0.7e-3 0.28e-3 1 0.0 1.0] before test 32 0.0 0.28e-3]
     list [expr {abs([dict get $result trip] + 0.7e-3) <= 10e-6}] [dict get $result moves]
 } -result {1 1}
 
