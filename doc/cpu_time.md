@@ -1,33 +1,38 @@
 # CPU time of the trim search and the decode
 
 The trim search drives one ngspice process for the whole search. Each step
-resets the circuit inside RST and simulates 10 frames (95 ns): one settled
+resets the circuit inside RST and simulates 9.5 frames (95 ns): one settling
 frame, the 8 decisions that the counter takes at the WIN_E rises, and the
-counter's one-frame latency. The models load once, and a reset costs about
-0.13 s.
+WIN_E rise that samples the last of them. The models load once, and a reset
+costs about 0.13 s.
 
 ## Measured
 
-| Run | Corner | Steps | Frames a step | CPU a step | CPU in all |
-|---|---|---|---|---|---|
-| decode_trimmed, `signoff sim`, schematic | ss_cold | 46 (26 planned, 20 bracket moves) | 10 | 22 s on average, 15 to 24 s | 1030 s, of which the decode took 180 s for 66 frames |
-| `make trim SEED=3 CORNER=tt`, schematic | tt | 41 (26 planned, 15 bracket moves) | 10 | 17 s on average | 704 s |
+The figures come from the sign-off run of the whole project on the schematic
+(`make check`, 2026-12-21, eight cores shared by all benches), before the
+search measured the normal-mode trip at both codes.
 
-Both runs shared the machine's eight cores with other simulations, so the
-figures are upper bounds for one core. They were made before the test mux was
-changed to connect the new source first, with a test-mode against normal-mode
-difference of about 1.7 mV, which pushed the normal-mode bisection beyond its
-bracket many times. A search whose trip points fall inside their brackets runs
-its 26 planned steps.
+| Run | Corner | Steps | CPU a step | CPU in all |
+|---|---|---|---|---|
+| trim, six seeds | tt | 23 to 37 | 14.5 to 15.4 s | 334 to 547 s |
+| decode_trimmed, search and 64 frames | tt | 20 | 20 s | 403 s |
+| decode_trimmed, search and 64 frames | ss_cold | 19 | 21 s | 398 s |
+| decode_trimmed, search and 64 frames | ff_hot | 21 | 20 s | 411 s |
+| trim_drift, search and four re-measured trips | tt | 38 | 16 s | 611 s |
+
+The search now bisects the normal-mode trip at both codes it measured in test
+mode, so that it can refer the test-mode trip to VDET. That adds one
+bisection of 5 steps, and a search plans 31 steps instead of 26.
 
 ## Against the budget
 
-A search must stay under 6 minutes of one core. At about 18 s a step, 26 steps
-take about 8 minutes, so the budget is missed by a third. Most of the cost is
-the transient itself. The tester fixture sets reltol to 3e-5 and a 100 ps step
-limit, the least accuracy that keeps the integrator difference within 20 uV
-input-referred of a 2 ps run (see the note on the time step), and a step at a
-10 ps limit took 25 s instead.
+A search must stay under 6 minutes of one core. At about 15 s a step, 31
+steps take about 7.8 minutes, so the budget is missed by about 30%. The
+settling frame of each step stays (see the failure note on it), and the
+brackets of the SAR code and its neighbour reach the largest LSB of the
+corners, so that an ss_cold part pays no bracket move. The search has not
+been timed on an extracted core, which is not drawn yet.
 
-CI runs the search at three corners and on six mismatch seeds, nine searches
-in all, in parallel with the other benches. `.ci/run` prints its wall time.
+The whole sign-off run of both configurations took 1238 s of wall time and
+5942 s of CPU on eight cores. On two cores the same CPU time needs about
+50 minutes.
