@@ -124,10 +124,15 @@ the schematic, in the bench named beside them.
      - In test mode the mux changes inp from VTEST to VREP in the dump gap,
        and the random charge mismatch of the two 4 um switches lands in the
        late window. The test-mode against normal-mode difference spans
-       -0.10 to +0.34 mV over six seeds, and offset_after_trim misses on
+       -0.10 to +0.34 mV over six seeds, and offset_after_trim missed on
        two of them.
      - serious
-     - Not fixed. Three mux redesigns (a matched 16 um pair with a replica
+     - offset_after_trim is met (0.18 mV worst on the six seeds) since the
+       search refers the trimmed test-mode trip to VDET through the
+       test-path gain that it measures from two codes in both modes. Before
+       that, the test-mode trip entered the input-referred figure in tester
+       units, 1.3 to 1.6 times too large. The spread of the mode difference
+       itself is not fixed, and it leaves 0.02 mV to spare. Three mux redesigns (a matched 16 um pair with a replica
        dummy, an earlier changeover, a changeover where the weight of the
        gap is zero) are recorded in doc/failures. The transconductor's
        mirror spreads each input move over about 300 ps, so a charge on inp

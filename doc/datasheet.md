@@ -93,12 +93,15 @@ zero test level with 8-strobe counts, measures the trip point at the SAR code
 and at its neighbour by bisection to 20 uV, and keeps the code with the
 smaller trip point. The step between those two trip points is the part's LSB,
 which the search then uses to bracket the untrimmed trip point at code 32.
-Last, it bisects the normal-mode trip point at the code found, with the level
-carried by VDET in the early window. Where the difference between the two
-modes makes the other code's larger magnitude smaller, it measures that code's
-normal-mode trip point too and keeps the better code, in 31 steps instead of
-26. The offset after trim is the larger of the test-mode and normal-mode
-magnitudes.
+Last, it bisects the normal-mode trip point at both codes, with the level
+carried by VDET in the early window, in 31 steps. The step between the two
+codes in normal mode over the same step in test mode is the test-path gain
+(0.67 to 0.75 at tt), which refers the test-mode trip to VDET. The search
+keeps the code whose larger magnitude of the two is smaller, and that
+magnitude is the offset after trim. The untrimmed offset is the test-mode
+trip at code 32 in tester units, because one step gives the gain only to a
+few percent. In production the normal-mode bisections are not available, and
+the tester keeps the test-mode choice.
 
 ![Frames 5 to 8 at tt](frames_tt.png)
 
