@@ -67,7 +67,7 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make trim SEED=3 CORNER=tt` | the tester's search on transistors: the code, the offsets before and after trim, and the normal-mode offset at the code found |
+| `make trim SEED=3 CORNER=tt` | the tester's search on transistors: the code, the offset before trim (tester units), the test-mode and normal-mode offsets after trim referred to VDET, and the test-path gain |
 | `tclsh tester/trim.tcl -drift tt 0` | the same search, then the normal-mode offset at the code found, re-measured at 1.7 and 1.9 V and at -40 and 85 C |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges that the sign-off corners do not hold; writes doc/crossings.md |
 | `make ramps` | the start-up bench at every corner after 10 ns and 100 us supply ramps; writes doc/ramps.md |
