@@ -1,0 +1,96 @@
+# Integrating capacitors of whaslice_core: four 100 fF MIM units in a
+# common-centroid quad, INTE on one diagonal and INTL on the other.
+
+namespace eval caps {}
+
+proc caps::rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Draw one unit at the origin, then shift it. The kit's generator
+# always paints at the origin, whatever the box.
+proc caps::unit {x y} {
+    set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 6.92 l 6.92}]
+    box 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
+    box -5um -5um 5um 5um
+    select clear
+    select area
+    move e ${x}um
+    move n ${y}um
+    select clear
+}
+
+# Magic draws a via as its metal overlap and cuts it on output.
+proc caps::via4 {x y} {
+    caps::rect metal4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    caps::rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    caps::rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+}
+
+proc caps::pin {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+proc caps::draw {} {
+    load caps
+    tech unlock *
+
+    # Start from an empty cell, since load reads any caps.mag left beside
+    box -200um -200um 200um 200um
+    erase *
+    erase labels
+
+    # UNITS
+    # The unit's bottom plate spans 8.78 x 7.32 um about its origin and its
+    # top plate (metal4) spans x -3.995 to 2.535. Columns abut on metal3.
+    set x0 5.39
+    set x1 [expr {$x0 + 8.78}]
+    set y0 3.66
+    set y1 [expr {$y0 + 10.0}]
+    set width [expr {2 * $x0 + 8.78}]
+    foreach {x y} [list $x0 $y0 $x1 $y0 $x0 $y1 $x1 $y1] {
+        caps::unit [expr {$x + 100}] [expr {$y + 100}]
+    }
+    box 0um 0um 150um 150um
+    select area
+    move w 100um
+    move s 100um
+    select clear
+
+    # Stub offsets are equal and opposite, so each net runs one column
+    # pitch of track and one channel height of stubs.
+    set a -1.5
+    set b 1.5
+    set early [expr {$y0 + 4.26}]
+    set late [expr {$y0 + 5.46}]
+
+    # INTE ON METAL4
+    caps::rect metal4 0 [expr {$early - 0.3}] [expr {$x1 + $a + 0.3}] [expr {$early + 0.3}]
+    caps::rect metal4 [expr {$x0 + $a - 0.3}] [expr {$y0 + 3.0}] [expr {$x0 + $a + 0.3}] [expr {$early + 0.3}]
+    caps::rect metal4 [expr {$x1 + $a - 0.3}] [expr {$early - 0.3}] [expr {$x1 + $a + 0.3}] [expr {$y1 - 3.0}]
+
+    # INTL ON METAL5
+    caps::rect metal4 [expr {$x1 + $b - 0.3}] [expr {$y0 + 3.0}] [expr {$x1 + $b + 0.3}] $late
+    caps::rect metal4 [expr {$x0 + $b - 0.3}] $late [expr {$x0 + $b + 0.3}] [expr {$y1 - 3.0}]
+    caps::via4 [expr {$x1 + $b}] $late
+    caps::via4 [expr {$x0 + $b}] $late
+    caps::via4 [expr {$width - 0.8}] $late
+    caps::rect metal5 [expr {$x0 + $b - 0.8}] [expr {$late - 0.8}] $width [expr {$late + 0.8}]
+    caps::rect metal4 [expr {$width - 1.4}] [expr {$late - 0.6}] $width [expr {$late + 0.6}]
+
+    # VSS BRIDGE
+    caps::rect metal3 [expr {$x0 + 3.39}] [expr {$y0 + 3.5}] [expr {$x0 + 5.39}] [expr {$y1 - 3.5}]
+
+    # PINS
+    caps::pin INTE metal4 0 [expr {$early - 0.3}] 0.6 [expr {$early + 0.3}]
+    caps::pin INTL metal4 [expr {$width - 0.6}] [expr {$late - 0.6}] $width [expr {$late + 0.6}]
+    caps::pin VSS metal3 [expr {$x0 + 3.39}] 0 [expr {$x0 + 5.39}] 0.5
+
+    tech revert
+    select top cell
+    save caps
+}
