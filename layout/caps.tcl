@@ -24,9 +24,9 @@ proc caps::unit {x y} {
 
 # Magic draws a via as its metal overlap and cuts it on output.
 proc caps::via4 {x y} {
-    caps::rect metal4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    caps::rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    caps::rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    foreach {layer half} {metal4 0.6 via4 0.6 metal5 0.8} {
+        caps::rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
 }
 
 proc caps::pin {name layer x1 y1 x2 y2} {
@@ -37,7 +37,6 @@ proc caps::pin {name layer x1 y1 x2 y2} {
 
 proc caps::draw {} {
     load caps
-    tech unlock *
 
     # Start from an empty cell, since load reads any caps.mag left beside
     box -200um -200um 200um 200um
@@ -47,11 +46,15 @@ proc caps::draw {} {
     # UNITS
     # The unit's bottom plate spans 8.78 x 7.32 um about its origin and its
     # top plate (metal4) spans x -3.995 to 2.535. Columns abut on metal3.
+    # No dummy ring is drawn, because every unit has two outer edges and
+    # each net has one unit in each row and each column.
     set x0 5.39
     set x1 [expr {$x0 + 8.78}]
     set y0 3.66
-    set y1 [expr {$y0 + 10.0}]
+    set y1 [expr {$y0 + 12.14}]
     set width [expr {2 * $x0 + 8.78}]
+
+    # Units wait 100 um away, so that each new one is selected alone.
     foreach {x y} [list $x0 $y0 $x1 $y0 $x0 $y1 $x1 $y1] {
         caps::unit [expr {$x + 100}] [expr {$y + 100}]
     }
@@ -61,36 +64,39 @@ proc caps::draw {} {
     move s 100um
     select clear
 
-    # Stub offsets are equal and opposite, so each net runs one column
-    # pitch of track and one channel height of stubs.
-    set a -1.5
-    set b 1.5
-    set early [expr {$y0 + 4.26}]
-    set late [expr {$y0 + 5.46}]
+    # ROUTES
+    # Stub offsets are equal and opposite, so each net runs the same track
+    # length. Each net crosses the other's track once, over it on metal5.
+    set a 1.7
+    set b -1.7
+    set early [expr {$y0 + 5.47}]
+    set late [expr {$y0 + 6.67}]
+    set hop 1.2
 
-    # INTE ON METAL4
-    caps::rect metal4 0 [expr {$early - 0.3}] [expr {$x1 + $a + 0.3}] [expr {$early + 0.3}]
-    caps::rect metal4 [expr {$x0 + $a - 0.3}] [expr {$y0 + 3.0}] [expr {$x0 + $a + 0.3}] [expr {$early + 0.3}]
-    caps::rect metal4 [expr {$x1 + $a - 0.3}] [expr {$early - 0.3}] [expr {$x1 + $a + 0.3}] [expr {$y1 - 3.0}]
+    # INTE
+    caps::rect metal4 0 [expr {$early - 0.3}] [expr {$x1 + $a}] [expr {$early + 0.3}]
+    caps::rect metal4 [expr {$x0 + $a - 0.3}] [expr {$y0 + 3.0}] [expr {$x0 + $a + 0.3}] $early
+    caps::via4 [expr {$x1 + $a}] $early
+    caps::rect metal5 [expr {$x1 + $a - 0.8}] $early [expr {$x1 + $a + 0.8}] [expr {$late + $hop}]
+    caps::via4 [expr {$x1 + $a}] [expr {$late + $hop}]
+    caps::rect metal4 [expr {$x1 + $a - 0.3}] [expr {$late + $hop}] [expr {$x1 + $a + 0.3}] [expr {$y1 - 3.0}]
 
-    # INTL ON METAL5
-    caps::rect metal4 [expr {$x1 + $b - 0.3}] [expr {$y0 + 3.0}] [expr {$x1 + $b + 0.3}] $late
+    # INTL
+    caps::rect metal4 [expr {$x0 + $b}] [expr {$late - 0.3}] $width [expr {$late + 0.3}]
     caps::rect metal4 [expr {$x0 + $b - 0.3}] $late [expr {$x0 + $b + 0.3}] [expr {$y1 - 3.0}]
     caps::via4 [expr {$x1 + $b}] $late
-    caps::via4 [expr {$x0 + $b}] $late
-    caps::via4 [expr {$width - 0.8}] $late
-    caps::rect metal5 [expr {$x0 + $b - 0.8}] [expr {$late - 0.8}] $width [expr {$late + 0.8}]
-    caps::rect metal4 [expr {$width - 1.4}] [expr {$late - 0.6}] $width [expr {$late + 0.6}]
+    caps::rect metal5 [expr {$x1 + $b - 0.8}] [expr {$early - $hop}] [expr {$x1 + $b + 0.8}] $late
+    caps::via4 [expr {$x1 + $b}] [expr {$early - $hop}]
+    caps::rect metal4 [expr {$x1 + $b - 0.3}] [expr {$y0 + 3.0}] [expr {$x1 + $b + 0.3}] [expr {$early - $hop}]
 
     # VSS BRIDGE
     caps::rect metal3 [expr {$x0 + 3.39}] [expr {$y0 + 3.5}] [expr {$x0 + 5.39}] [expr {$y1 - 3.5}]
 
     # PINS
     caps::pin INTE metal4 0 [expr {$early - 0.3}] 0.6 [expr {$early + 0.3}]
-    caps::pin INTL metal4 [expr {$width - 0.6}] [expr {$late - 0.6}] $width [expr {$late + 0.6}]
+    caps::pin INTL metal4 [expr {$width - 0.6}] [expr {$late - 0.3}] $width [expr {$late + 0.3}]
     caps::pin VSS metal3 [expr {$x0 + 3.39}] 0 [expr {$x0 + 5.39}] 0.5
 
-    tech revert
     select top cell
     save caps
 }
