@@ -1,0 +1,40 @@
+# Layout of the core
+
+The core is drawn by Magic Tcl scripts in layout/, one block a file. Each file
+defines one procedure that draws its block as a cell with the kit's device
+generators and wires it by explicit paths. Two blocks are drawn so far.
+
+| Cell | Script | Size | Pins |
+|---|---|---|---|
+| caps | layout/caps.tcl, `caps::draw` | 19.56 x 19.46 um | INTE metal4 at (0.30, 9.13), INTL metal4 at (19.26, 10.33), VSS metal3 along the bottom and top edges |
+| comparator | layout/comparator.tcl, `comparator` | 66.64 x 18.4 um | VSS and VDD metal1 rails (0 to 1.2 um, 17.0 to 18.2 um), STROBE, OUT, INM and INP metal2 at the left edge (y 14.05, 13.40, 10.80, 10.15 um) |
+
+The capacitors are a 2 x 2 common-centroid array of 100 fF units, INTE on one
+diagonal and INTL on the other, each net routed on metal4 with one metal5 hop
+of equal length over the other's track. The comparator's input pair is a
+cross-coupled quad of 4 um halves, with no dummies.
+
+## Checks run on each cell alone
+
+- Magic's full rules (`drc style drc(full)`): 0 errors for both cells.
+- The kit's KLayout deck, sky130A_mr.drc, on one thread with
+  `-rd feol=1 -rd beol=1 -rd offgrid=1`: 0 items for both cells. Note that the
+  deck checks no front-end or back-end rule without these options.
+- Netgen against the block's netlist: caps matches tests/cases/caps.spice,
+  and comparator matches build/xschem/comparator.spice once its cw_* wire
+  loads are taken out, as they will be when the core is drawn.
+
+These checks were run by hand. The top cell, the transconductor and window
+switch cells, `make ext` and the sign-off of the drawn core are not built yet
+(signoff/pending).
+
+## Hazards
+
+- The generators paint at the origin whatever the box is, so each script
+  draws a device there and moves it into place.
+- Magic's `load` reads any cell of the same name already in the current
+  folder, so each procedure erases its cell first. Run the scripts from
+  build/.
+- A lone MIM unit extracts about 4.8 fF from its top to its bottom plate in
+  Magic, which the MIM model may already hold. Check this before the core's
+  extracted capacitance is trusted.
