@@ -24,19 +24,19 @@ VTEST ─┤ testmux ── inp ──┐
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the sign-off run `signoff run signoff/whaslice.toml` of 2026-12-20 on commit f02f8b3, made by `.ci/run` in a clean clone, at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 85 C) and, where a row says so, on six mismatch seeds at tt. That run ended SIGNOFF OPEN: every row that is missed or not built stands in signoff/pending with its reason. Only a last line of SIGNOFF PASS is signed off.
+Every figure below comes from the schematic (the core is not drawn yet), in the clean-clone run of `.ci/run` of 2026-12-21 on commit 87d105c, which ran `signoff run` on signoff/whaslice.toml and signoff/whaslice_core.toml at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 85 C) and, where a row says so, on six mismatch seeds at tt, at other supplies or temperatures, or with the late window 20 ps early. Both configurations ended SIGNOFF OPEN: every row that is missed or not built stands in signoff/pending with its reason. Only a last line of SIGNOFF PASS is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Bit errors, 64-frame pattern at 1 mV pulses, trim code at mid-scale | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors, 64-frame pattern at 1 mV pulses, trimmed at each corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Input-referred offset after trim, magnitude | at most 0.2 | 0.2156 | mV | tt sample 3 | 0.0563 | 0.2156 | missed on the schematic |
-| Input-referred offset before trim (mid-scale code), magnitude | no limit | 1.1559 | mV | tt sample 1 | 0.8955 | 3.739 | measured on the schematic (stretch) |
-| Trim range input-referred, the smaller half-span about mid-scale | at least 8 | 10.626 | mV | ss_cold | 10.626 | 15.285 | met on the schematic |
-| Decision valid after the late window closes, 1 mV pulse | at most 2.5 | 1.2658 | ns | ss_cold temp=-40 | 0.97826 | 1.2658 | met on the schematic |
-| Average power at 100 Mframe/s, test mode off | at most 0.5 | 0.38471 | mW | tt | 0.38471 | 0.38471 | met on the schematic |
-| Bias settled to 5% after the supply ramp | at most 2 | 1.159 | us | ss_cold | 0.857 | 1.159 | met on the schematic |
-| Input-referred noise of the window difference, estimated from .noise | at most 300 | 325.9 | uV | tt | 242.6 | 325.9 | missed on the schematic (stretch) |
+| Input-referred offset after trim, magnitude | at most 0.2 | 0.1763 | mV | tt sample 4 | 0.0402 | 0.1763 | met on the schematic |
+| Input-referred offset before trim (mid-scale code), magnitude | no limit | 0.4731 | mV | tt sample 1 | 0.4242 | 2.5361 | measured on the schematic (stretch) |
+| Trim range input-referred, the smaller half-span about mid-scale | at least 8 | 8.5158 | mV | tt | 8.5158 | 8.789 | met on the schematic |
+| Decision valid after the late window closes, 1 mV pulse | at most 2.5 | 0.96457 | ns | ss_cold temp=-40 | 0.9397 | 0.96457 | met on the schematic |
+| Average power at 100 Mframe/s, test mode off | at most 0.5 | 0.39836 | mW | tt | 0.39836 | 0.39836 | met on the schematic |
+| Bias settled to 5% after the supply ramp | at most 2 | 1.0002 | us | ss_cold | 0.78797 | 1.0002 | met on the schematic |
+| Input-referred noise of the window difference, estimated from .noise | at most 300 | 317.8 | uV | ff_hot | 227.2 | 317.8 | missed on the schematic (stretch) |
 | Model bit error rate at 2.5 mV pulses, estimated noise and 0.2 mV offset | at most 0.001 |  |  |  |  |  | not measured (stretch) |
 | Model against transistors, untrimmed trip point, model noise off | at most 0.1 |  | mV |  |  |  | not measured |
 | Counter bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -44,15 +44,35 @@ Every figure below comes from the schematic (no layout is drawn yet), in the sig
 | Counter setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Counter hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Counter violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Input-referred zero-input integrator difference at code 32, no mismatch | at most 0.2 | 0.094011 | mV | tt | 0.094011 | 0.094011 | met on the schematic |
-| Zero-input difference at code 32 at the supply ends, printed at every corner | no limit | 0.07279 | mV | tt vdd=1.7 | 0.07279 | 1.2681 | measured on the schematic (stretch) |
-| Gain of a 1 mV level in the early window against the late window | at most 2 | 6.8364 | % | ff_hot | 0.4529 | 6.8364 | missed on the schematic |
-| Test-mode against normal-mode zero-input difference at code 32, input-referred | at most 0.05 | 0.043577 | mV | ss_cold | 0.0079606 | 0.043577 | met on the schematic |
+| Input-referred zero-input integrator difference at code 32, no mismatch | at most 0.2 | 0.024705 | mV | tt | 0.024705 | 0.024705 | met on the schematic |
+| Zero-input difference at code 32 at 1.7 and 1.9 V, no mismatch | at most 0.2 | 0.057441 | mV | tt vdd=1.9 | 0.037095 | 0.057441 | met on the schematic |
+| Zero-input difference at code 32 at the supply ends, printed at every corner | no limit | 0.037095 | mV | tt vdd=1.7 | 0.037095 | 0.16877 | measured on the schematic (stretch) |
+| Gain of a 1 mV level in the early window against the late window | at most 2 | 1.3009 | % | ss_cold | 0.26571 | 1.3009 | met on the schematic |
+| Test-mode against normal-mode zero-input difference at code 32, input-referred | at most 0.05 | 0.048982 | mV | ss_cold | 0.0019004 | 0.048982 | met on the schematic |
 | Largest window, dump or reset switch resistance at 1.2 V | at most 1000 | 845.99 | ohm | ss_cold | 845.99 | 845.99 | met on the schematic |
-| Share of a bit-0 pulse that ends on the early capacitor | at least 95 | 101.3 | % | ss_cold | 101.3 | 101.3 | met on the schematic |
-| Time constant of the VDET path into the transconductor input | at most 30 | 73.98 | ps | ss_cold | 73.98 | 73.98 | missed on the schematic |
+| Share of a bit-0 pulse that ends on the early capacitor | at least 95 | 98.852 | % | ss_cold | 98.852 | 98.852 | met on the schematic |
+| Time constant of the VDET path into the transconductor input | at most 30 | 73.99 | ps | ss_cold | 73.99 | 73.99 | missed on the schematic |
 | Headroom of the transconductor's mirror input node | at least 0 | 0.29648 | V | ss_cold | 0.29648 | 0.5109 | met on the schematic |
-| DAC step from code 31 to 32 in LSB, six mismatch seeds | no limit | 1.0972 |  | tt sample 1 | 0.79363 | 1.0972 | measured on the schematic (stretch) |
+| DAC step from code 31 to 32 in LSB, six mismatch seeds | no limit | 1.1031 |  | tt sample 1 | 0.71567 | 1.348 | measured on the schematic (stretch) |
+| Trim LSB input-referred, a level on VDET in normal mode | no limit | 0.27443 | mV | tt | 0.27443 | 0.28351 | measured on the schematic (stretch) |
+| Trim range in tester units, the smaller half-span about mid-scale | no limit | 11.879 | mV | tt | 10.962 | 14.311 | measured on the schematic (stretch) |
+| Offset trimmed at typical, re-measured at 1.7 and 1.9 V and at -40 and 85 C, largest magnitude | no limit | 0.1375 | mV | tt | 0.1375 | 0.1375 | measured on the schematic (stretch) |
+| Transconductor output at the late window's opening less at the early one's, against VRST | no limit | -5.569 | mV | tt | -11.543 | -5.505 | measured on the schematic (stretch) |
+| Late window length less the early window length | no limit | -1.56 | ps | tt | -2.81 | 4.56 | measured on the schematic (stretch) |
+| Test-path gain, a VTEST level in test mode against the same level on VDET in normal mode | no limit | 0.71998 |  | tt | 0.62638 | 0.79585 | measured on the schematic (stretch) |
+| Test-mode against normal-mode zero-input difference at code 32, input-referred, six mismatch seeds | no limit | 0.09807 | mV | tt sample 1 | 0.029197 | 0.34254 | measured on the schematic (stretch) |
+| Weight of a charge on the transconductor input in the middle of the dump gap, against the late window | no limit | 0.57441 |  | tt | 0.19234 | 0.7807 | measured on the schematic (stretch) |
+| Time constant of the transconductor input from the test pin | no limit | 180.34 | ps | tt | 150.35 | 199.49 | measured on the schematic (stretch) |
+| Time constant of the transconductor input from the replica pin | no limit | 124.41 | ps | tt | 104.22 | 137.49 | measured on the schematic (stretch) |
+| Zero-input difference at code 32 with the late window 20 ps early at its pin, a gap of 80 ps | no limit | 0.12966 | mV | tt win_l_rise=87p | 0.024577 | 0.86541 | measured on the schematic (stretch) |
+| Trim range input-referred, the smaller half-span about mid-scale, six mismatch seeds | no limit | 8.7748 | mV | tt sample 1 | 8.0754 | 8.9719 | measured on the schematic (stretch) |
+| Bias and code-63 DAC current settled to 5%, VRST 1 us behind the supply ramp | no limit | 0.54029 | us | tt | 0.54029 | 1.0002 | measured on the schematic (stretch) |
+
+The configuration of the drawn core (signoff/whaslice_core.toml) will judge the decision time on the extracted core once it is drawn. Until then it runs the schematic, with the kit's extracted standard cells as the bench's clock buffers, and that run leaves DOUT unswitched at ss_cold and -40 C, because the offset follows the length of the dump gap (signoff/pending):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Decision valid after the late window closes, 1 mV pulse, extracted core | at most 2.5 |  | ns |  |  |  | not measured |
 
 ## Use
 
@@ -96,6 +116,7 @@ prints.
 | benches/ | ngspice decks, one per bench, and the tester fixture |
 | tester/ | the tester's search in Tcl, corner headers |
 | model/ | noise estimate (the real-number model is not built yet) |
-| signoff/ | sign-off configuration, copy of the locked limits, pending list |
-| doc/ | datasheet, design review, design notes |
+| layout/ | Magic Tcl scripts of the drawn blocks (capacitor array and comparator so far) |
+| signoff/ | sign-off configurations of the slice and of the drawn core, copies of the locked limits, pending list |
+| doc/ | datasheet, design review, layout note, crossings and ramps records, failure notes |
 | tests/ | tcltest suite, cases and planted faults |

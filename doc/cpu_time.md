@@ -8,31 +8,34 @@ costs about 0.13 s.
 
 ## Measured
 
-The figures come from the sign-off run of the whole project on the schematic
-(`make check`, 2026-12-21, eight cores shared by all benches), before the
-search measured the normal-mode trip at both codes.
+The figures come from the clean-clone run of `.ci/run` on commit 87d105c
+(2026-12-21, schematic, eight cores shared by all benches). The machine ran
+at about half the speed of an earlier run of the same searches that day, so
+CPU seconds here are upper figures; the step counts are exact.
 
 | Run | Corner | Steps | CPU a step | CPU in all |
 |---|---|---|---|---|
-| trim, six seeds | tt | 23 to 37 | 14.5 to 15.4 s | 334 to 547 s |
-| decode_trimmed, search and 64 frames | tt | 20 | 20 s | 403 s |
-| decode_trimmed, search and 64 frames | ss_cold | 19 | 21 s | 398 s |
-| decode_trimmed, search and 64 frames | ff_hot | 21 | 20 s | 411 s |
-| trim_drift, search and four re-measured trips | tt | 38 | 16 s | 611 s |
+| trim, six seeds | tt | 28 to 37 | 20 to 23 s | 623 to 819 s |
+| decode_trimmed, search and 64 frames | tt | 25 | | 765 s |
+| decode_trimmed, search and 64 frames | ss_cold | 24 | | 734 s |
+| decode_trimmed, search and 64 frames | ff_hot | 26 | | 758 s |
+| trim_drift, search and four re-measured trips | tt | 43 | 18 s | 777 s |
 
-The search now bisects the normal-mode trip at both codes it measured in test
-mode, so that it can refer the test-mode trip to VDET. That adds one
-bisection of 5 steps, and a search plans 31 steps instead of 26.
+A search plans 31 steps: 6 for the SAR, 5 for the SAR code, 5 for its
+neighbour, 5 for the untrimmed trip and 5 for the normal-mode trip at each of
+the two codes. The normal-mode trip at the second code refers the test-mode
+trip to VDET. A search whose SAR code is 32 reuses its trip for the untrimmed
+one, and a trip beyond its bracket costs a further bisection.
 
 ## Against the budget
 
-A search must stay under 6 minutes of one core. At about 15 s a step, 31
-steps take about 7.8 minutes, so the budget is missed by about 30%. The
+A search must stay under 6 minutes of one core. At 14 to 23 s a step, 31
+steps take 7 to 12 minutes, so the budget is missed. The
 settling frame of each step stays (see the failure note on it), and the
 brackets of the SAR code and its neighbour reach the largest LSB of the
 corners, so that an ss_cold part pays no bracket move. The search has not
 been timed on an extracted core, which is not drawn yet.
 
-The whole sign-off run of both configurations took 1238 s of wall time and
-5942 s of CPU on eight cores. On two cores the same CPU time needs about
-50 minutes.
+The clean-clone run took 1829 s of wall time and 9389 s of user CPU on eight
+cores; the trim_drift bench is its longest path. On two cores the same CPU
+time needs about 79 minutes.
