@@ -126,8 +126,9 @@ the tester keeps the test-mode choice.
 ![Frames 5 to 8 at tt](frames_tt.png)
 
 The figure shows four frames of the PRBS7 pattern at 1 mV pulses, at tt and
-code 32, on the schematic (the frames deck, drawn by plot_frames.py in this
-folder). The integrator difference swings by tens of millivolts while the
+code 32, on the schematic of the first circuit, before the trim DAC and its
+reference were changed (the frames deck, drawn by plot_frames.py in this
+folder; not redrawn since). The integrator difference swings by tens of millivolts while the
 switches move, and settles to about 2 mV of the right sign before the strobe.
 
 ## Changes from the plan
