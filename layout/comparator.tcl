@@ -71,6 +71,17 @@ proc comparator::device {row type w l x source gate drain} {
     terminal $drain $xd $ym
 }
 
+# A row of minimum-length devices left to right from x, one
+# {w source gate drain} group each; returns the x after the last.
+proc comparator::row {row type x devices} {
+    foreach {w source gate drain} $devices {
+        set x [expr {$x + 0.79 + 0.3}]
+        device $row $type $w 0.15 $x $source $gate $drain
+        set x [expr {$x + 0.365}]
+    }
+    return $x
+}
+
 proc comparator {} {
     array unset ::comparator::terms
     load comparator
@@ -118,7 +129,7 @@ proc comparator {} {
 
     # NMOS ROW
     # XM0 is drawn as its two 3 um fingers
-    foreach {w source gate drain} {
+    set x [comparator::row n nfet_01v8 $x {
         3 VSS clk tail  3 VSS clk tail
         2 xn op on  2 xp on op
         0.65 VSS on set  0.65 VSS op reset
@@ -127,16 +138,12 @@ proc comparator {} {
         0.65 VSS clk_d clk_b  2 VSS clk_b clk
         0.65 VSS clk_e clk_i  0.65 VSS clk_i clk_d
         0.65 VSS STROBE clk_h  0.65 VSS clk_h clk_e
-    } {
-        set x [expr {$x + 0.79 + 0.3}]
-        comparator::device n nfet_01v8 $w 0.15 $x $source $gate $drain
-        set x [expr {$x + 0.365}]
-    }
+    }]
     set nwell_left [expr {$x + 0.6}]
     set x [expr {$x + 1.2}]
 
     # PMOS ROW
-    foreach {w source gate drain} {
+    set x [comparator::row p pfet_01v8 $x {
         2 VDD op on  2 VDD on op
         1 VDD clk on  1 VDD clk op  1 VDD clk xn  1 VDD clk xp
         1.3 VDD on set  1.3 VDD op reset
@@ -145,11 +152,7 @@ proc comparator {} {
         1.3 VDD clk_d clk_b  4 VDD clk_b clk
         1.3 VDD clk_e clk_i  1.3 VDD clk_i clk_d
         1.3 VDD STROBE clk_h  1.3 VDD clk_h clk_e
-    } {
-        set x [expr {$x + 0.79 + 0.3}]
-        comparator::device p pfet_01v8 $w 0.15 $x $source $gate $drain
-        set x [expr {$x + 0.365}]
-    }
+    }]
     set width [expr {$x + 0.6}]
 
     # STUBS AND TRACKS
