@@ -133,6 +133,8 @@ switches move, and settles to about 2 mV of the right sign before the strobe.
 
 ## Changes from the plan
 
+The figures in this list come from single bench runs on the schematic, each named in its failure note under doc/failures.
+
 - The window switches, the dump and the mux changeover run four gate delays
   behind their pins. With the switches one gate behind the pins, the tail of
   an early pulse spilled into the late window.
