@@ -562,30 +562,6 @@ C {devices/lab_pin.sym} 1800 270 2 0 {name=l114 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1760 240 0 0 {name=l115 sig_type=std_logic lab=q_n}
 C {devices/lab_pin.sym} 1800 240 2 0 {name=l116 sig_type=std_logic lab=VDD}
 T {drives 10 fF and a flip-flop D} 1720 290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 240 0 0 {name=cw_on
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 2200 210 0 0 {name=l117 sig_type=std_logic lab=on}
-C {devices/lab_pin.sym} 2200 270 0 0 {name=l118 sig_type=std_logic lab=VSS}
-T {wire, latch node} 2140 290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 500 0 0 {name=cw_op
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 100 470 0 0 {name=l119 sig_type=std_logic lab=op}
-C {devices/lab_pin.sym} 100 530 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {wire, latch node} 40 550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 500 0 0 {name=cw_out
-m=1
-value=3f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 520 470 0 0 {name=l121 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 520 530 0 0 {name=l122 sig_type=std_logic lab=VSS}
-T {wire to the counter} 460 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1400 0 0 {name=MPCB
 L=0.15
 W=1.3

@@ -16,5 +16,6 @@ cw_vdac VDAC VSS 10f
 cw_vcn VCN VSS 5f
 cw_vpc VPC VSS 5f
 cw_vbn VBN VSS 5f
+cw_dout DOUT VSS 3f
 
 .ends
