@@ -394,70 +394,6 @@ C {devices/lab_pin.sym} 2220 530 2 0 {name=l142 sig_type=std_logic lab=n_r}
 C {devices/lab_pin.sym} 2180 500 0 0 {name=l143 sig_type=std_logic lab=p_r}
 C {devices/lab_pin.sym} 2220 500 2 0 {name=l144 sig_type=std_logic lab=VDD}
 T {reset NMOS gates} 2140 550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 760 0 0 {name=cw_o
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 100 730 0 0 {name=l145 sig_type=std_logic lab=O}
-C {devices/lab_pin.sym} 100 790 0 0 {name=l146 sig_type=std_logic lab=VSS}
-T {wire, OTA to three TGs} 40 810 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 760 0 0 {name=cw_inte
-m=1
-value=3f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 520 730 0 0 {name=l147 sig_type=std_logic lab=INTE}
-C {devices/lab_pin.sym} 520 790 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {wire to capacitor and comparator} 460 810 0 0 0.2 0.2 {}
-C {devices/capa.sym} 940 760 0 0 {name=cw_intl
-m=1
-value=3f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 940 730 0 0 {name=l149 sig_type=std_logic lab=INTL}
-C {devices/lab_pin.sym} 940 790 0 0 {name=l150 sig_type=std_logic lab=VSS}
-T {wire to capacitor and comparator} 880 810 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1360 760 0 0 {name=cw_vrst
-m=1
-value=3f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1360 730 0 0 {name=l151 sig_type=std_logic lab=VRST}
-C {devices/lab_pin.sym} 1360 790 0 0 {name=l152 sig_type=std_logic lab=VSS}
-T {wire, VRST rail} 1300 810 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1780 760 0 0 {name=cw_p_e
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1780 730 0 0 {name=l153 sig_type=std_logic lab=p_e}
-C {devices/lab_pin.sym} 1780 790 0 0 {name=l154 sig_type=std_logic lab=VSS}
-T {gate line} 1720 810 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 760 0 0 {name=cw_p_l
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 2200 730 0 0 {name=l155 sig_type=std_logic lab=p_l}
-C {devices/lab_pin.sym} 2200 790 0 0 {name=l156 sig_type=std_logic lab=VSS}
-T {gate line} 2140 810 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 1020 0 0 {name=cw_p_d
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 100 990 0 0 {name=l157 sig_type=std_logic lab=p_d}
-C {devices/lab_pin.sym} 100 1050 0 0 {name=l158 sig_type=std_logic lab=VSS}
-T {gate line} 40 1070 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 1020 0 0 {name=cw_p_r
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 520 990 0 0 {name=l159 sig_type=std_logic lab=p_r}
-C {devices/lab_pin.sym} 520 1050 0 0 {name=l160 sig_type=std_logic lab=VSS}
-T {gate line to both reset TGs} 460 1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=MPPE
 L=0.15
 W=6

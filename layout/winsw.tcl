@@ -1,0 +1,239 @@
+# Window switches drawn as cell winsw. NMOS sit in a row on y 1.6 and PMOS
+# hang from y 11.0; an inverter's two devices share their columns. The late
+# half is the mirror image of the early half about the dump gate, and each
+# early net shares its metal3 track height with its late twin.
+
+namespace eval winsw {
+    variable terms
+    variable axis 0
+}
+
+# The cell is drawn 100 um off the origin, where draw::device paints, and
+# moved back at the end.
+proc winsw::rect {layer x1 y1 x2 y2} {
+    draw::rect $layer [expr {$x1 + 100}] [expr {$y1 + 100}] [expr {$x2 + 100}] [expr {$y2 + 100}]
+}
+
+proc winsw::terminal {net x y} {
+    variable terms
+    if {$net eq "VSS" || $net eq "VDD"} return
+    draw::via1 [expr {$x + 100}] [expr {$y + 100}]
+    lappend terms($net) [list $x $y]
+}
+
+# One finger; the gate column lies 0.44 um outside the diffusion column on
+# the side given.
+proc winsw::device {row type w l x left gate right side} {
+    if {$row eq "n"} {
+        set bottom 1.6
+        set top [expr {$bottom + $w}]
+        set oy [expr {$bottom + $w / 2.0 + 0.155}]
+        set gy [expr {$top + 0.275}]
+        set contacts {topc 1 botc 0}
+    } else {
+        set top 11.0
+        set bottom [expr {$top - $w}]
+        set oy [expr {$bottom + $w / 2.0 - 0.18}]
+        set gy [expr {$bottom - 0.32}]
+        set contacts {topc 0 botc 1}
+    }
+    draw::device $type [expr {$x + 100}] [expr {$oy + 100}] \
+        [concat [list w $w l $l nf 1 guard 0] $contacts]
+
+    set xl [expr {$x - $l / 2.0 - 0.145}]
+    set xr [expr {$x + $l / 2.0 + 0.145}]
+    set ym [expr {($bottom + $top) / 2.0}]
+
+    # gate jog to its own column
+    if {$side eq "left"} {
+        set xg [expr {$xl - 0.44}]
+        rect metal1 [expr {$xg - 0.13}] [expr {$gy - 0.115}] $x [expr {$gy + 0.115}]
+    } else {
+        set xg [expr {$xr + 0.44}]
+        rect metal1 $x [expr {$gy - 0.115}] [expr {$xg + 0.13}] [expr {$gy + 0.115}]
+    }
+    terminal $gate $xg $gy
+
+    foreach net [list $left $right] column [list $xl $xr] {
+        switch $net {
+            VSS {rect metal1 [expr {$column - 0.115}] 1.2 [expr {$column + 0.115}] $bottom}
+            VDD {rect metal1 [expr {$column - 0.115}] $top [expr {$column + 0.115}] 11.7}
+            default {terminal $net $column $ym}
+        }
+    }
+}
+
+# Positions are given in early-half coordinates; half L mirrors them about
+# the axis, swapping the diffusion nets and the gate side.
+proc winsw::place {half row type w l x left gate right {side left}} {
+    variable axis
+    if {$half eq "L"} {
+        set x [expr {2 * $axis - $x}]
+        lassign [list $right $left] left right
+        set side [expr {$side eq "left" ? "right" : "left"}]
+    }
+    device $row $type $w $l $x $left $gate $right $side
+}
+
+# An inverter in the slot starting at x, its gate column on the side given;
+# returns the next slot
+proc winsw::inverter {half x nw pw input output {side left}} {
+    if {$side eq "left"} {
+        set x [expr {$x + 0.66}]
+        place $half n nfet_01v8 $nw 0.15 $x VSS $input $output
+        place $half p pfet_01v8 $pw 0.15 $x VDD $input $output
+    } else {
+        set x [expr {$x + 0.22}]
+        place $half n nfet_01v8 $nw 0.15 $x $output $input VSS right
+        place $half p pfet_01v8 $pw 0.15 $x $output $input VDD right
+    }
+    return [expr {$x + 0.795 + ($side eq "left" ? 0 : 0.44)}]
+}
+
+# A transmission gate: two PMOS fingers facing each other and the NMOS under
+# the first one, shifted so that both share the right column.
+proc winsw::transmission {half x pw nw left pgate ngate right} {
+    set x [expr {$x + 0.76}]
+    place $half p pfet_01v8_lvt $pw 0.35 $x $left $pgate $right
+    place $half n nfet_01v8_lvt $nw 0.15 [expr {$x + 0.1}] $left $ngate $right right
+    place $half p pfet_01v8_lvt $pw 0.35 [expr {$x + 1.52}] $right $pgate $left right
+    return [expr {$x + 2.855}]
+}
+
+# One half of a dump NAND input: a PMOS finger over an NMOS finger
+proc winsw::nand {half x gate nleft nright} {
+    set x [expr {$x + 0.66}]
+    place $half p pfet_01v8 6 0.15 $x VDD $gate p_d
+    place $half n nfet_01v8 2 0.15 $x $nleft $gate $nright
+    return [expr {$x + 0.795}]
+}
+
+proc winsw {} {
+    array unset ::winsw::terms
+    load winsw
+    tech unlock *
+
+    # A stale winsw.mag in the working folder is cleared first.
+    select top cell
+    erase *
+    erase labels
+
+    # EARLY HALF
+    set start 1.0
+    set x $start
+    set x [winsw::inverter E $x 0.65 1.3 WIN_E we_h]
+    set x [winsw::inverter E $x 0.65 1.3 we_h we_e]
+    set x [winsw::inverter E $x 0.65 1.3 we_e we_i]
+    set x [winsw::inverter E $x 1 2 we_i we_d]
+    set x [winsw::inverter E $x 0.65 6 we_d p_e]
+    set x [winsw::inverter E $x 0.65 1.3 p_e n_e]
+    set x [winsw::nand E $x p_e pd_s p_d]
+    set x [winsw::nand E $x p_e pd_s p_d]
+    set x [winsw::transmission E $x 6 1 VRST p_r n_r INTE]
+    set x [winsw::transmission E $x 5 1 INTE p_e n_e O]
+
+    # DUMP AND RESET DRIVERS
+    set center $x
+    set x [winsw::inverter C $x 1.5 3 RST p_r]
+    set x [winsw::inverter C $x 0.65 1.3 p_d n_d]
+    set x [winsw::transmission C $x 5 1 VRST p_d n_d O]
+    set x [winsw::inverter C $x 0.65 1.3 p_r n_r right]
+    set winsw::axis [expr {($center + $x - 0.575) / 2.0}]
+    set width [expr {2 * $winsw::axis}]
+
+    # LATE HALF
+    # The same slots as the early half, read back from the axis
+    set x $start
+    set x [winsw::inverter L $x 0.65 1.3 WIN_L wl_h]
+    set x [winsw::inverter L $x 0.65 1.3 wl_h wl_e]
+    set x [winsw::inverter L $x 0.65 1.3 wl_e wl_i]
+    set x [winsw::inverter L $x 1 2 wl_i wl_d]
+    set x [winsw::inverter L $x 0.6 6 wl_d p_l]
+    set x [winsw::inverter L $x 0.65 1.3 p_l n_l]
+    set x [winsw::nand L $x p_l pd_s VSS]
+    set x [winsw::nand L $x p_l pd_s VSS]
+    set x [winsw::transmission L $x 6 1 VRST p_r n_r INTL]
+    set x [winsw::transmission L $x 5 1 INTL p_l n_l O]
+
+    # TRACKS
+    # Pins sit on every other track, 1.3 um apart. INTE and INTL lie alike
+    # about O, with n_r and p_r inside and RST and VRST beyond an empty track,
+    # so that both couple the same to O and to quiet nets. The lowest two
+    # tracks run over the VSS rail.
+    set k -2
+    foreach nets {pd_s n_d WIN_E p_d RST {} INTE n_r O p_r INTL {} VRST {n_e n_l} WIN_L
+                  {p_e p_l} {we_h wl_h} {we_e wl_e} {we_i wl_i} {we_d wl_d}} {
+        foreach net $nets {
+            set track($net) [expr {1.7 + 0.65 * $k}]
+        }
+        incr k
+    }
+    set pins {O WIN_E WIN_L RST VRST INTE INTL}
+    foreach net $pins {
+        lappend winsw::terms($net) [list 0.3 $track($net)]
+    }
+
+    # STUBS AND TRACKS
+    # A stub within 0.25 um of one already on the track meets its via there.
+    foreach net [array names winsw::terms] {
+        set y $track($net)
+        set vias {}
+        foreach point [lsort -real -index 0 $winsw::terms($net)] {
+            lassign $point px py
+            if {$py != $y} {
+                winsw::rect metal2 [expr {$px - 0.13}] [expr {min($py, $y)}] \
+                    [expr {$px + 0.13}] [expr {max($py, $y)}]
+            }
+            if {$vias eq "" || $px - [lindex $vias end] > 0.25} {
+                draw::via2 [expr {$px + 100}] [expr {$y + 100}]
+                lappend vias $px
+            }
+        }
+        set ends($net) [list [lindex $vias 0] [lindex $vias end]]
+    }
+    # Both integrator tracks and the reset inputs run the full width, so that
+    # early and late stubs cross the same tracks. O is kept short instead.
+    foreach net {INTE INTL RST VRST} {
+        lset ends($net) 1 [expr {$width - $start}]
+    }
+    foreach net [array names ends] {
+        lassign $ends($net) first last
+        winsw::rect metal3 [expr {$first - 0.17}] [expr {$track($net) - 0.17}] \
+            [expr {$last + 0.17}] [expr {$track($net) + 0.17}]
+        if {$net ni $pins} {
+            box {*}[lmap value [list $first $track($net) $first $track($net)] {format %.3fum [expr {$value + 100}]}]
+            label $net c metal3
+        }
+    }
+
+    # RAILS AND TAPS
+    winsw::rect metal1 0 0 $width 1.2
+    winsw::rect psubdiff 0.3 0.3 [expr {$width - 0.3}] 0.9
+    winsw::rect psubdiffcont 0.42 0.42 [expr {$width - 0.42}] 0.78
+    winsw::rect locali 0.32 0.35 [expr {$width - 0.32}] 0.85
+    winsw::rect viali 0.42 0.42 [expr {$width - 0.42}] 0.78
+    winsw::rect metal1 0 11.7 $width 12.9
+    winsw::rect nwell 0 4.4 $width 13.1
+    winsw::rect nsubdiff 0.3 12.0 [expr {$width - 0.3}] 12.6
+    winsw::rect nsubdiffcont 0.42 12.12 [expr {$width - 0.42}] 12.48
+    winsw::rect locali 0.32 12.05 [expr {$width - 0.32}] 12.55
+    winsw::rect viali 0.42 12.12 [expr {$width - 0.42}] 12.48
+
+    select top cell
+    box 0um 0um 200um 200um
+    select area
+    move w 100um
+    move s 100um
+    select clear
+
+    # PINS
+    draw::pin VDD metal1 0 11.7 0.5 12.9 1
+    draw::pin VSS metal1 0 0 0.5 1.2 2
+    set index 3
+    foreach net {WIN_E WIN_L RST O INTE INTL VRST} {
+        draw::pin $net metal2 0 [expr {$track($net) - 0.185}] 0.44 [expr {$track($net) + 0.185}] $index
+        incr index
+    }
+    select top cell
+    return $width
+}
