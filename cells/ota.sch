@@ -202,30 +202,6 @@ C {devices/lab_pin.sym} 1900 490 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1860 460 0 0 {name=l39 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1900 460 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {tail, 18 units of the bias diode, PTAT} 1940 500 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 720 0 0 {name=cw_o
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 690 0 0 {name=l41 sig_type=std_logic lab=O}
-C {devices/lab_pin.sym} 200 750 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {o to the switches} 230 760 0 0 0.2 0.2 {}
-C {devices/capa.sym} 620 720 0 0 {name=cw_tail
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 620 690 0 0 {name=l43 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 620 750 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {pair common source} 650 760 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 720 0 0 {name=cw_mi
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 690 0 0 {name=l45 sig_type=std_logic lab=mi}
-C {devices/lab_pin.sym} 1040 750 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {mirror gate line} 1070 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 720 0 0 {name=CVCN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 690 0 0 {name=l47 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1460 750 0 0 {name=l48 sig_type=std_logic lab=VSS}
