@@ -2,30 +2,44 @@
 
 The core is drawn by Magic Tcl scripts in layout/, one block a file. Each file
 defines one procedure that draws its block as a cell with the kit's device
-generators and wires it by explicit paths. Two blocks are drawn so far.
+generators and wires it by explicit paths. Three blocks are drawn so far.
 
 | Cell | Script | Size | Pins |
 |---|---|---|---|
 | caps | layout/caps.tcl, `caps::draw` | 19.56 x 19.46 um | INTE metal4 at (0.30, 9.13), INTL metal4 at (19.26, 10.33), VSS metal3 along the bottom and top edges |
 | comparator | layout/comparator.tcl, `comparator` | 66.64 x 18.4 um | VSS and VDD metal1 rails (0 to 1.2 um, 17.0 to 18.2 um), STROBE, OUT, INM and INP metal2 at the left edge (y 14.05, 13.40, 10.80, 10.15 um) |
+| ota | layout/ota.tcl, `ota` | 37.0 x 56.8 um | VSS and VDD metal1 rails (0 to 1.2 um, 55.6 to 56.8 um), VBN, INM, INP, VCN, VPC and O metal2 at the left edge (y 12.275, 19.2, 26.6, 37.6, 40.68, 42.5 um) |
 
 The capacitors are a 2 x 2 common-centroid array of 100 fF units, INTE on one
 diagonal and INTL on the other, each net routed on metal4 with one metal5 hop
 of equal length over the other's track. The comparator's input pair is a
 cross-coupled quad of 4 um halves, with no dummies.
 
+In the transconductor, each input device is split into two 32 um halves of
+four fingers. XM1 takes the lower left and upper right halves and XM2 the
+other two, so the two rows of eight fingers share their tail strips. A
+one-finger dummy (W 8 um, L 0.18 um) ends each row on both sides, four in
+all, with gate, source and drain on VSS through the substrate ring round the
+quad. The tail runs along the VSS rail as one 18-finger device. The
+cascodes, the PMOS mirror and its cascodes are pairs of equal devices side by
+side, the PMOS in one n-well with ntap along the VDD rail and both sides. The
+two MIM capacitors stand to the right, CVCN beside the quad and CVPC beside
+the PMOS, with no metal3 under them but their own plates.
+
 ## Checks run on each cell alone
 
-- Magic's full rules (`drc style drc(full)`): 0 errors for both cells.
+- Magic's full rules (`drc style drc(full)`): 0 errors for all three cells.
 - The kit's KLayout deck, sky130A_mr.drc, on one thread with
-  `-rd feol=1 -rd beol=1 -rd offgrid=1`: 0 items for both cells. Note that the
+  `-rd feol=1 -rd beol=1 -rd offgrid=1`: 0 items for all three cells. Note that the
   deck checks no front-end or back-end rule without these options.
 - Netgen against the block's netlist: caps matches tests/cases/caps.spice,
   and comparator matches build/xschem/comparator.spice once its cw_* wire
-  loads are taken out, as they will be when the core is drawn.
+  loads are taken out, as they will be when the core is drawn. The
+  transconductor's schematic has lost its wire loads, and ota matches
+  build/xschem/ota.spice with its four shorted dummies added to a copy.
+  The sign-off drops shorted dummies, so the schematic does not carry them.
 
-These checks were run by hand. The top cell, the transconductor and window
-switch cells, `make ext` and the sign-off of the drawn core are not built yet
+These checks were run by hand. The top cell, the window switch cell, `make ext` and the sign-off of the drawn core are not built yet
 (signoff/pending).
 
 ## Hazards
@@ -38,3 +52,10 @@ switch cells, `make ext` and the sign-off of the drawn core are not built yet
 - A lone MIM unit extracts about 4.8 fF from its top to its bottom plate in
   Magic, which the MIM model may already hold. Check this before the core's
   extracted capacitance is trusted.
+- The MIM generator sets the cell's FIXED_BBOX to its own outline, which
+  Magic writes as a boundary shape. layout/ota.tcl sets it to the cell's
+  outline after the last capacitor.
+- In the transconductor, Magic's extraction (capacitance only, run by hand on
+  the drawn cell) gives 7.4 fF of wiring on O, 10.4 fF on mi, 20.2 fF on d1
+  and d2 and 55 fF on tail. About 11 fF of each drain is the sidewall between
+  the pair's interleaved source and drain strips.
