@@ -43,6 +43,23 @@ sim: cells
 clean:
 	rm -rf build
 
+# DRAWN CORE
+# make layout draws the core in Magic (build/layout/whaslice_core.gds), and
+# make ext extracts it, capacitance only, into build/extracted/.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout ext
+layout: build/layout/whaslice_core.gds
+
+build/layout/whaslice_core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	rm -f $@ build/layout/*.mag
+	cd build/layout && echo 'source ../../layout/whaslice_core.tcl; whaslice_core; quit -noprompt' | \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) > magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log >&2; exit 1; }
+
+ext: cells layout
+	signoff extract signoff/whaslice_core.toml whaslice_core
+
 # TESTS AND SIGN-OFF
 # signoff exits 1 on SIGNOFF FAIL and 0 on OPEN or PASS.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -51,7 +68,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test:
 	tclsh tests/all.tcl
 
-check: cells
+check: cells layout
 	$(MAKE) -s test
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

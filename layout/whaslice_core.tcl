@@ -29,11 +29,18 @@ namespace eval core {
 }
 
 # Label centre y and y range of pin NAME in CELL, in um
+# A label that findlabel misses leaves the box where it was, so the box is
+# parked off the cell first.
 proc core::label_span {cell name} {
     variable um
     load $cell
+    select top cell
+    box -1000um -1000um -999um -999um
     findlabel $name
     lassign [box values] x1 y1 x2 y2
+    if {$y1 < -100 * $um} {
+        error "no label $name in cell $cell"
+    }
     return [list [expr {$y1 / $um}] [expr {$y2 / $um}]]
 }
 
@@ -86,9 +93,12 @@ proc whaslice_core {} {
     lassign [core::label_span caps INTL] low high
     set intl_y [expr {$base(caps) + ($low + $high) / 2.0}]
 
+    # A stale whaslice_core.mag keeps its instances through erase.
     load whaslice_core
     tech unlock *
     select top cell
+    select area
+    delete
     erase *
     erase labels
     foreach {cell instance pins} $stack {
