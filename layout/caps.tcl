@@ -65,8 +65,9 @@ proc caps::draw {} {
     select clear
 
     # ROUTES
-    # Stub offsets are equal and opposite, so each net runs the same track
-    # length. Each net crosses the other's track once, over it on metal5.
+    # Stub offsets are equal and opposite, and both tracks span the array,
+    # so each net runs the same metal4 length. Each net crosses the other's
+    # track once, over it on metal5.
     set a 1.7
     set b -1.7
     set early [expr {$y0 + 5.47}]
@@ -74,7 +75,7 @@ proc caps::draw {} {
     set hop 1.2
 
     # INTE
-    caps::rect metal4 0 [expr {$early - 0.3}] [expr {$x1 + $a}] [expr {$early + 0.3}]
+    caps::rect metal4 0 [expr {$early - 0.3}] $width [expr {$early + 0.3}]
     caps::rect metal4 [expr {$x0 + $a - 0.3}] [expr {$y0 + 3.0}] [expr {$x0 + $a + 0.3}] $early
     caps::via4 [expr {$x1 + $a}] $early
     caps::rect metal5 [expr {$x1 + $a - 0.8}] $early [expr {$x1 + $a + 0.8}] [expr {$late + $hop}]
@@ -82,7 +83,7 @@ proc caps::draw {} {
     caps::rect metal4 [expr {$x1 + $a - 0.3}] [expr {$late + $hop}] [expr {$x1 + $a + 0.3}] [expr {$y1 - 3.0}]
 
     # INTL
-    caps::rect metal4 [expr {$x0 + $b}] [expr {$late - 0.3}] $width [expr {$late + 0.3}]
+    caps::rect metal4 0 [expr {$late - 0.3}] $width [expr {$late + 0.3}]
     caps::rect metal4 [expr {$x0 + $b - 0.3}] $late [expr {$x0 + $b + 0.3}] [expr {$y1 - 3.0}]
     caps::via4 [expr {$x1 + $b}] $late
     caps::rect metal5 [expr {$x1 + $b - 0.8}] [expr {$early - $hop}] [expr {$x1 + $b + 0.8}] $late
@@ -94,7 +95,7 @@ proc caps::draw {} {
 
     # PINS
     caps::pin INTE metal4 0 [expr {$early - 0.3}] 0.6 [expr {$early + 0.3}]
-    caps::pin INTL metal4 [expr {$width - 0.6}] [expr {$late - 0.3}] $width [expr {$late + 0.3}]
+    caps::pin INTL metal4 0 [expr {$late - 0.3}] 0.6 [expr {$late + 0.3}]
     caps::pin VSS metal3 [expr {$x0 + 3.39}] 0 [expr {$x0 + 5.39}] 0.5
 
     select top cell

@@ -1,8 +1,9 @@
 # Top cell of the drawn core. Blocks are stacked with their left edges on
 # one line: comparator at the bottom, then the capacitors, the window
-# switches and the transconductor. Every signal runs in a channel to their
-# left, one metal3 column a net, with a metal2 stub into each block pin.
-# Supplies run in two metal3 straps to their right.
+# switches and the transconductor, upside down so that its output faces the
+# switches. Every signal runs in a channel to their left, one metal3 column a
+# net, with a metal2 stub into each block pin. Supplies run in two metal3
+# straps to their right.
 #
 # Run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> ../../layout/whaslice_core.tcl
 
@@ -14,18 +15,31 @@ foreach block {draw caps comparator ota winsw} {
 namespace eval core {
     variable um 200.0
     variable ports {VDD VSS INP VREP VRST WIN_E WIN_L STROBE RST INTE INTL DOUT VBN VPC VCN}
-    variable column_nets {VREP INP VBN VPC VCN O VRST RST WIN_L WIN_E INTL INTE STROBE DOUT}
+    variable column_nets {WIN_L WIN_E RST STROBE DOUT INP VREP VRST VBN VPC VCN O
+                          SHIELD0 INTE SHIELD1 INTL SHIELD2}
     variable pitch 0.9
-    variable channel 14.0
+    variable channel 17.6
     variable gap 2.4
 
-    # Block instances bottom to top: cell, instance, {block pin net ...}
+    # The transconductor's ports leave at the top edge, the others at the bottom.
+    variable top_ports {INP VREP VBN VPC VCN}
+
+    # Block instances bottom to top: cell, instance, flipped, {block pin net ...}
     variable stack {
-        comparator xcmp {STROBE STROBE INP INTL INM INTE OUT DOUT}
-        caps       xcap {INTE INTE}
-        winsw      xsw  {O O WIN_E WIN_E WIN_L WIN_L RST RST VRST VRST INTE INTE INTL INTL}
-        ota        xota {INP INP INM VREP O O VBN VBN VPC VPC VCN VCN}
+        comparator xcmp 0 {STROBE STROBE INP INTL INM INTE OUT DOUT}
+        caps       xcap 0 {INTE INTE INTL INTL}
+        winsw      xsw  0 {O O WIN_E WIN_E WIN_L WIN_L RST RST VRST VRST INTE INTE INTL INTL}
+        ota        xota 1 {INP INP INM VREP O O VBN VBN VPC VPC VCN VCN}
     }
+}
+
+# Label y range in the placed block, read upside down when flipped
+proc core::placed_span {cell name base height flipped} {
+    lassign [label_span $cell $name] low high
+    if {$flipped} {
+        lassign [list [expr {$height - $high}] [expr {$height - $low}]] low high
+    }
+    return [list [expr {$base + $low}] [expr {$base + $high}]]
 }
 
 # Label centre y and y range of pin NAME in CELL, in um
@@ -74,24 +88,23 @@ proc whaslice_core {} {
     # Sizes and pins are read back from the saved cells.
     set y 0.0
     set widest 0.0
-    foreach {cell instance pins} $stack {
+    foreach {cell instance flipped pins} $stack {
         lassign [core::cell_size $cell] width height
         set base($cell) $y
         set size($cell) [list $width $height]
         set widest [expr {max($widest, $width)}]
         foreach {pin net} $pins {
-            lassign [core::label_span $cell $pin] low high
-            lappend reach($net) [list $cell [expr {$y + ($low + $high) / 2.0}]]
+            lassign [core::placed_span $cell $pin $y $height $flipped] low high
+            lappend reach($net) [list $cell [expr {($low + $high) / 2.0}]]
         }
         if {$cell ne "caps"} {
-            set rail(VSS,$cell) [core::label_span $cell VSS]
-            set rail(VDD,$cell) [core::label_span $cell VDD]
+            foreach net {VSS VDD} {
+                set rail($net,$cell) [core::placed_span $cell $net $y $height $flipped]
+            }
         }
         set y [expr {$y + $height + $::core::gap}]
     }
     set top [expr {$y - $::core::gap}]
-    lassign [core::label_span caps INTL] low high
-    set intl_y [expr {$base(caps) + ($low + $high) / 2.0}]
 
     # A stale whaslice_core.mag keeps its instances through erase.
     load whaslice_core
@@ -101,7 +114,7 @@ proc whaslice_core {} {
     delete
     erase *
     erase labels
-    foreach {cell instance pins} $stack {
+    foreach {cell instance flipped pins} $stack {
         box [format %.3fum $channel] [format %.3fum $base($cell)] \
             [format %.3fum $channel] [format %.3fum $base($cell)]
         getcell $cell
@@ -112,16 +125,24 @@ proc whaslice_core {} {
         lassign [box values] x1 y1
         move e [expr {round($channel * $::core::um) - $x1}]i
         move n [expr {round($base($cell) * $::core::um) - $y1}]i
+        if {$flipped} {
+            upsidedown
+        }
         select clear
     }
 
     # CHANNEL
-    # A metal3 column a net from the bottom edge up to its highest pin.
+    # A metal3 column a net between its pins, and on to the top or bottom
+    # edge for a port. VSS shields flank the integrator columns, so that no
+    # clock or signal column couples to one integrator more than to the other.
     foreach net $::core::column_nets {
+        if {[string match SHIELD* $net]} continue
         set x [core::column_x $net]
-        set high 0.5
+        set low $top
+        set high 0.0
         foreach point $reach($net) {
             lassign $point cell py
+            set low [expr {min($low, $py)}]
             set high [expr {max($high, $py)}]
             if {$cell eq "caps"} {
                 draw::via3 $x $py
@@ -131,33 +152,35 @@ proc whaslice_core {} {
                 draw::rect metal2 $x [expr {$py - 0.14}] [expr {$channel + 0.44}] [expr {$py + 0.14}]
             }
         }
-        draw::rect metal3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$high + 0.17}]
+        if {$net in $::core::top_ports} {
+            set high $top
+        } elseif {$net in $::core::ports} {
+            set low 0.0
+        }
+        draw::rect metal3 [expr {$x - 0.15}] [expr {$low - 0.17}] [expr {$x + 0.15}] [expr {$high + 0.17}]
+        set column_top($net) $high
+    }
+    set shield_top [expr {max($column_top(INTE), $column_top(INTL)) + 1.0}]
+    foreach net {SHIELD0 SHIELD1 SHIELD2} {
+        set x [core::column_x $net]
+        draw::rect metal3 [expr {$x - 0.15}] 0.3 [expr {$x + 0.15}] $shield_top
+        draw::via1 $x 0.6
+        draw::via2 $x 0.6
     }
 
-    # LATE CAPACITOR PIN
-    # INTL leaves the array on its right and comes back over its top.
-    lassign $size(caps) caps_width caps_height
-    set py $intl_y
-    set right [expr {$channel + $caps_width + 1.5}]
-    set over [expr {$base(caps) + $caps_height + 1.0}]
-    set x [core::column_x INTL]
-    draw::rect metal4 [expr {$channel + $caps_width - 0.6}] [expr {$py - 0.3}] [expr {$right + 0.3}] [expr {$py + 0.3}]
-    draw::rect metal4 [expr {$right - 0.3}] [expr {$py - 0.3}] [expr {$right + 0.3}] [expr {$over + 0.3}]
-    draw::rect metal4 [expr {$x - 0.23}] [expr {$over - 0.3}] [expr {$right + 0.3}] [expr {$over + 0.3}]
-    draw::via3 $x $over
+    # The comparator's VSS rail runs under the channel to the shields.
+    draw::rect metal1 [expr {[core::column_x SHIELD0] - 0.3}] 0 [expr {$channel + 0.5}] 1.2
 
     # SUPPLY STRAPS
     set vss_x [expr {$channel + $widest + 1.5}]
     set vdd_x [expr {$vss_x + 3.5}]
     draw::rect metal3 $vss_x 0 [expr {$vss_x + 2.0}] $top
     draw::rect metal3 $vdd_x 0 [expr {$vdd_x + 2.0}] $top
-    foreach {cell instance pins} $stack {
+    foreach {cell instance flipped pins} $stack {
         if {$cell eq "caps"} continue
         lassign $size($cell) width height
         foreach net {VSS VDD} strap [list $vss_x $vdd_x] {
             lassign $rail($net,$cell) low high
-            set low [expr {$base($cell) + $low}]
-            set high [expr {$base($cell) + $high}]
             draw::rect metal1 [expr {$channel + $width - 0.5}] $low [expr {$strap + 2.0}] $high
             draw::rect metal2 $strap $low [expr {$strap + 2.0}] $high
             draw::rect via1 [expr {$strap + 0.1}] [expr {$low + 0.1}] [expr {$strap + 1.9}] [expr {$high - 0.1}]
@@ -166,6 +189,7 @@ proc whaslice_core {} {
     }
 
     # The capacitors' bottom plates join the VSS strap on metal3.
+    lassign $size(caps) caps_width caps_height
     draw::rect metal3 [expr {$channel + $caps_width / 2.0}] $base(caps) [expr {$vss_x + 2.0}] [expr {$base(caps) + 0.5}]
 
     # PORTS
@@ -176,7 +200,11 @@ proc whaslice_core {} {
             VDD {draw::pin VDD metal3 $vdd_x 0 [expr {$vdd_x + 2.0}] 0.5 $index}
             default {
                 set x [core::column_x $net]
-                draw::pin $net metal3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.5 $index
+                if {$net in $::core::top_ports} {
+                    draw::pin $net metal3 [expr {$x - 0.15}] [expr {$top - 0.5}] [expr {$x + 0.15}] $top $index
+                } else {
+                    draw::pin $net metal3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.5 $index
+                }
             }
         }
         incr index
@@ -184,7 +212,8 @@ proc whaslice_core {} {
 
     # Probed inner net
     set x [core::column_x O]
-    box [format %.3fum [expr {$x - 0.15}]] 0.5um [format %.3fum [expr {$x + 0.15}]] 1.0um
+    set y [lindex $reach(O) 0 1]
+    box {*}[lmap value [list [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]] {format %.3fum $value}]
     label O c metal3
 
     select top cell
