@@ -98,6 +98,9 @@ proc caps::draw {} {
     caps::pin INTL metal4 0 [expr {$late - 0.3}] 0.6 [expr {$late + 0.3}]
     caps::pin VSS metal3 [expr {$x0 + 3.39}] 0 [expr {$x0 + 5.39}] 0.5
 
+    # The capacitor generator leaves its own outline on the cell.
+    box 0um 0um ${width}um [expr {2 * $y0 + 12.14}]um
+    property FIXED_BBOX [box values]
     select top cell
     save caps
 }
