@@ -156,52 +156,73 @@ proc winsw {} {
     set x [winsw::transmission L $x 5 1 INTL p_l n_l O]
 
     # TRACKS
-    # Pins sit on every other track, 1.3 um apart. INTE and INTL lie alike
-    # about O, with n_r and p_r inside and RST and VRST beyond an empty track,
-    # so that both couple the same to O and to quiet nets. The lowest two
-    # tracks run over the VSS rail.
-    set k -2
-    foreach nets {pd_s n_d WIN_E p_d RST {} INTE n_r O p_r INTL {} VRST {n_e n_l} WIN_L
-                  {p_e p_l} {we_h wl_h} {we_e wl_e} {we_i wl_i} {we_d wl_d}} {
+    # INTE and INTL run the full width between VRST shields, with a second
+    # VRST track beyond each outer shield, and no other stub ends between the
+    # outer shields. Every other stub then crosses both integrator tracks or
+    # neither, so both couple alike to each switching net. O covers only the
+    # early half, so it runs over the VSS rail between n_d and p_d, where only
+    # n_d stubs cross it and no early or late net runs beside it.
+    set k 0
+    foreach nets {n_d O p_d {WIN_E pd_s we_d wl_d} n_r RST p_r VRST VRST INTE VRST INTL
+                  VRST VRST {n_e n_l} WIN_L {p_e p_l} {we_h wl_h} {we_e wl_e} {we_i wl_i}} {
         foreach net $nets {
-            set track($net) [expr {1.7 + 0.65 * $k}]
+            lappend tracks($net) [expr {0.4 + 0.65 * $k}]
         }
         incr k
     }
     set pins {O WIN_E WIN_L RST VRST INTE INTL}
     foreach net $pins {
-        lappend winsw::terms($net) [list 0.3 $track($net)]
+        lappend winsw::terms($net) [list 0.3 [lindex $tracks($net) 0]]
     }
 
     # STUBS AND TRACKS
-    # A stub within 0.25 um of one already on the track meets its via there.
+    # Every integrator stub spans both integrator tracks, so that early and
+    # late stubs are mirror images. A stub within 0.25 um of one already on
+    # the track meets its via there.
     foreach net [array names winsw::terms] {
-        set y $track($net)
+        set reach $tracks($net)
+        if {$net in {INTE INTL}} {
+            set reach [concat $tracks(INTE) $tracks(INTL)]
+        }
         set vias {}
         foreach point [lsort -real -index 0 $winsw::terms($net)] {
             lassign $point px py
-            if {$py != $y} {
-                winsw::rect metal2 [expr {$px - 0.13}] [expr {min($py, $y)}] \
-                    [expr {$px + 0.13}] [expr {max($py, $y)}]
+            set span $reach
+            if {$px == 0.3} {
+                # pin, on its own track only
+                set span $py
+            }
+            set low [tcl::mathfunc::min $py {*}$span]
+            set high [tcl::mathfunc::max $py {*}$span]
+            if {$high > $low} {
+                winsw::rect metal2 [expr {$px - 0.13}] $low [expr {$px + 0.13}] $high
             }
             if {$vias eq "" || $px - [lindex $vias end] > 0.25} {
-                draw::via2 [expr {$px + 100}] [expr {$y + 100}]
+                foreach y $tracks($net) {
+                    if {$y >= $low && $y <= $high} {
+                        draw::via2 [expr {$px + 100}] [expr {$y + 100}]
+                    }
+                }
                 lappend vias $px
             }
         }
         set ends($net) [list [lindex $vias 0] [lindex $vias end]]
     }
-    # Both integrator tracks and the reset inputs run the full width, so that
-    # early and late stubs cross the same tracks. O is kept short instead.
+
+    # The integrator, reset and shield tracks run the full width and end
+    # alike on both sides. O is kept short instead.
     foreach net {INTE INTL RST VRST} {
-        lset ends($net) 1 [expr {$width - $start}]
+        set ends($net) [list 0.3 [expr {$width - 0.3}]]
     }
     foreach net [array names ends] {
         lassign $ends($net) first last
-        winsw::rect metal3 [expr {$first - 0.17}] [expr {$track($net) - 0.17}] \
-            [expr {$last + 0.17}] [expr {$track($net) + 0.17}]
+        foreach y $tracks($net) {
+            winsw::rect metal3 [expr {$first - 0.17}] [expr {$y - 0.17}] \
+                [expr {$last + 0.17}] [expr {$y + 0.17}]
+        }
         if {$net ni $pins} {
-            box {*}[lmap value [list $first $track($net) $first $track($net)] {format %.3fum [expr {$value + 100}]}]
+            set y [lindex $tracks($net) 0]
+            box {*}[lmap value [list $first $y $first $y] {format %.3fum [expr {$value + 100}]}]
             label $net c metal3
         }
     }
@@ -231,7 +252,8 @@ proc winsw {} {
     draw::pin VSS metal1 0 0 0.5 1.2 2
     set index 3
     foreach net {WIN_E WIN_L RST O INTE INTL VRST} {
-        draw::pin $net metal2 0 [expr {$track($net) - 0.185}] 0.44 [expr {$track($net) + 0.185}] $index
+        set y [lindex $tracks($net) 0]
+        draw::pin $net metal2 0 [expr {$y - 0.185}] 0.44 [expr {$y + 0.185}] $index
         incr index
     }
     select top cell
