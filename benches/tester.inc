@@ -6,10 +6,11 @@
 .param sigma={fwhm/2.35482}
 
 * Each channel is deskewed as a tester does: its ideal edges lead by the
-* buffer delay that each rising and falling edge shows at tt with the slice's
-* pin loads, so the buffered edges fall on the frame times of the timing table.
-.param win_e_rise=81p win_e_fall=104p win_l_rise=67p win_l_fall=94p
-.param strobe_rise=80p strobe_fall=104p rst_rise=126p rst_fall=124p
+* buffer delay that each rising and falling edge shows at tt with the pin
+* loads of the slice on its extracted core (bench deskew), so the buffered
+* edges fall on the frame times of the timing table.
+.param win_e_rise=165p win_e_fall=150p win_l_rise=149p win_l_fall=138p
+.param strobe_rise=142p strobe_fall=139p rst_rise=243p rst_fall=169p
 .param edge=50p
 .param period=10n
 

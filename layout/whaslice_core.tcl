@@ -15,10 +15,10 @@ foreach block {draw caps comparator ota winsw} {
 namespace eval core {
     variable um 200.0
     variable ports {VDD VSS INP VREP VRST WIN_E WIN_L STROBE RST INTE INTL DOUT VBN VPC VCN}
-    variable column_nets {WIN_L WIN_E RST STROBE DOUT INP VREP VRST VBN VPC VCN O
-                          SHIELD0 INTE SHIELD1 INTL SHIELD2}
+    variable column_nets {WIN_L SHIELD3 WIN_E SHIELD4 RST SHIELD5 STROBE SHIELD6 DOUT
+                          INP VREP VRST VBN VPC VCN O SHIELD0 INTE SHIELD1 INTL SHIELD2}
     variable pitch 0.9
-    variable channel 17.6
+    variable channel 21.2
     variable gap 2.4
 
     # The transconductor's ports leave at the top edge, the others at the bottom.
@@ -134,7 +134,8 @@ proc whaslice_core {} {
     # CHANNEL
     # A metal3 column a net between its pins, and on to the top or bottom
     # edge for a port. VSS shields flank the integrator columns, so that no
-    # clock or signal column couples to one integrator more than to the other.
+    # clock or signal column couples to one integrator more than to the other,
+    # and stand between the clock columns, whose edges overlap in time.
     foreach net $::core::column_nets {
         if {[string match SHIELD* $net]} continue
         set x [core::column_x $net]
@@ -160,16 +161,23 @@ proc whaslice_core {} {
         draw::rect metal3 [expr {$x - 0.15}] [expr {$low - 0.17}] [expr {$x + 0.15}] [expr {$high + 0.17}]
         set column_top($net) $high
     }
-    set shield_top [expr {max($column_top(INTE), $column_top(INTL)) + 1.0}]
-    foreach net {SHIELD0 SHIELD1 SHIELD2} {
+    foreach net $::core::column_nets {
+        if {![string match SHIELD* $net]} continue
         set x [core::column_x $net]
+        set index [lsearch -exact $::core::column_nets $net]
+        set shield_top 0.0
+        foreach neighbour [lrange $::core::column_nets [expr {$index - 1}] [expr {$index + 1}]] {
+            if {[info exists column_top($neighbour)]} {
+                set shield_top [expr {max($shield_top, $column_top($neighbour) + 1.0)}]
+            }
+        }
         draw::rect metal3 [expr {$x - 0.15}] 0.3 [expr {$x + 0.15}] $shield_top
         draw::via1 $x 0.6
         draw::via2 $x 0.6
     }
 
     # The comparator's VSS rail runs under the channel to the shields.
-    draw::rect metal1 [expr {[core::column_x SHIELD0] - 0.3}] 0 [expr {$channel + 0.5}] 1.2
+    draw::rect metal1 [expr {[core::column_x SHIELD3] - 0.3}] 0 [expr {$channel + 0.5}] 1.2
 
     # SUPPLY STRAPS
     set vss_x [expr {$channel + $widest + 1.5}]

@@ -163,8 +163,8 @@ proc winsw {} {
     # early half, so it runs over the VSS rail between n_d and p_d, where only
     # n_d stubs cross it and no early or late net runs beside it.
     set k 0
-    foreach nets {n_d O p_d {WIN_E pd_s we_d wl_d} n_r RST p_r VRST VRST INTE VRST INTL
-                  VRST VRST {n_e n_l} WIN_L {p_e p_l} {we_h wl_h} {we_e wl_e} {we_i wl_i}} {
+    foreach nets {n_d O p_d {pd_s we_d wl_d} n_r RST p_r VRST VRST INTE VRST INTL
+                  VRST VRST {n_e n_l} WIN_E {p_e p_l} WIN_L {we_h wl_h} {we_e wl_e} {we_i wl_i}} {
         foreach net $nets {
             lappend tracks($net) [expr {0.4 + 0.65 * $k}]
         }
@@ -210,8 +210,10 @@ proc winsw {} {
     }
 
     # The integrator, reset and shield tracks run the full width and end
-    # alike on both sides. O is kept short instead.
-    foreach net {INTE INTL RST VRST} {
+    # alike on both sides. O is kept short instead. Both window inputs run
+    # the full width too, so that each pin carries the same wire, with the
+    # window gate lines between them: WIN_E falls as WIN_L rises.
+    foreach net {INTE INTL RST VRST WIN_E WIN_L} {
         set ends($net) [list 0.3 [expr {$width - 0.3}]]
     }
     foreach net [array names ends] {
