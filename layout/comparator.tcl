@@ -94,14 +94,17 @@ proc comparator {} {
 
     # TRACKS
     # Quad nets have a low track under the quad and a main one above its bottom row.
+    # The tracks of the two halves mirror about the tail: each input lies
+    # between the tail and its own device's drain, each latch node between
+    # that drain and its own SR input.
     set k 0
-    foreach {net} {tail_lo xn_lo xp_lo INP_lo INM_lo} {
+    foreach {net} {xn_lo INP_lo tail_lo INM_lo xp_lo} {
         set track($net) [expr {1.7 + 0.65 * $k}]
         incr k
     }
     set k 0
-    foreach {net} {set reset q q_b q_s0 qb_s0 q_n q_bd clk_b clk_d
-                   tail xn xp INP INM on op clk OUT STROBE clk_i clk_e clk_h} {
+    foreach {net} {q q_b q_s0 qb_s0 q_n q_bd clk_b clk_d
+                   set on xn INP tail INM xp op reset clk OUT STROBE clk_i clk_e clk_h} {
         set track($net) [expr {1.7 + 0.65 * $k}]
         incr k
     }
@@ -111,7 +114,7 @@ proc comparator {} {
         comparator::terminal $net 0.3 $track($net)
     }
     set x 1.0
-    foreach net {tail xn xp INP INM} {
+    foreach net {xn INP tail INM xp} {
         lappend comparator::terms($net) [list $x $track(${net}_lo)]
         lappend comparator::terms(${net}_lo) [list $x $track(${net}_lo)]
         set x [expr {$x + 0.5}]
