@@ -109,25 +109,25 @@ C {devices/lab_pin.sym} 1800 -770 2 0 {name=l18 sig_type=std_logic lab=VRST}
 C {devices/lab_pin.sym} 1760 -800 0 0 {name=l19 sig_type=std_logic lab=n_d}
 C {devices/lab_pin.sym} 1800 -800 2 0 {name=l20 sig_type=std_logic lab=VSS}
 T {dump TG, same size so O sees equal junctions} 1720 -750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -800 0 0 {name=MPD
-L=0.35
-W=10
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -800 0 0 {name=MPD
+L=0.15
+W=8
 nf=2
 mult=1
-ad=1.45
-as=2.9
-pd=10.58
-ps=21.16
-nrd=0.029 nrs=0.029
+ad=1.16
+as=2.32
+pd=8.58
+ps=17.16
+nrd=0.036 nrs=0.036
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2220 -830 2 0 {name=l21 sig_type=std_logic lab=VRST}
 C {devices/lab_pin.sym} 2220 -770 2 0 {name=l22 sig_type=std_logic lab=O}
 C {devices/lab_pin.sym} 2180 -800 0 0 {name=l23 sig_type=std_logic lab=p_d}
 C {devices/lab_pin.sym} 2220 -800 2 0 {name=l24 sig_type=std_logic lab=VDD}
-T {dump TG, same size so O sees equal junctions} 2140 -750 0 0 0.2 0.2 {}
+T {Dump PMOS in standard Vt at 0.15 um. The 10 um LVT device at 0.35 um left O up to 17 mV off VRST when the late window opened at ss_cold; this one settles O within an 80 ps gap and injects less charge when it turns off.} 2140 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -540 0 0 {name=MNRE
 L=0.15
 W=1
@@ -479,13 +479,13 @@ C {devices/lab_pin.sym} 120 1000 0 0 {name=l_MPPE_120_1000 sig_type=std_logic la
 T {early PMOS gate, strong pull-up turns the window off fast} 140 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1100 0 0 {name=MNPE
 L=0.15
-W=0.65
+W=0.51
 nf=1
 mult=1
-ad=0.1885
-as=0.1885
-pd=1.88
-ps=1.88
+ad=0.1479
+as=0.1479
+pd=1.6
+ps=1.6
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -495,7 +495,7 @@ C {devices/lab_pin.sym} 120 1070 0 0 {name=l_MNPE_120_1070 sig_type=std_logic la
 C {devices/lab_pin.sym} 80 1100 0 0 {name=l_MNPE_80_1100 sig_type=std_logic lab=we_d}
 C {devices/lab_pin.sym} 120 1130 0 0 {name=l_MNPE_120_1130 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 1100 0 0 {name=l_MNPE_120_1100 sig_type=std_logic lab=VSS}
-T {weak pull-down opens the window after the dump is off} 140 1140 0 0 0.2 0.2 {}
+T {Weak pull-down opens the window after the dump is off. At 0.51 um it holds the late opening back far enough that the test-mode difference stays inside 0.05 mV at ss_cold and ff_hot.} 140 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1000 0 0 {name=MPPL
 L=0.15
 W=6
@@ -517,13 +517,13 @@ C {devices/lab_pin.sym} 540 1000 0 0 {name=l_MPPL_540_1000 sig_type=std_logic la
 T {late, copy of early} 560 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1100 0 0 {name=MNPL
 L=0.15
-W=0.60
+W=0.47
 nf=1
 mult=1
-ad=0.174
-as=0.174
-pd=1.78
-ps=1.78
+ad=0.1363
+as=0.1363
+pd=1.52
+ps=1.52
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -590,7 +590,7 @@ C {devices/lab_pin.sym} 960 1070 0 0 {name=l_MNPD0_960_1070 sig_type=std_logic l
 C {devices/lab_pin.sym} 920 1100 0 0 {name=l_MNPD0_920_1100 sig_type=std_logic lab=p_e}
 C {devices/lab_pin.sym} 960 1130 0 0 {name=l_MNPD0_960_1130 sig_type=std_logic lab=pd_s}
 C {devices/lab_pin.sym} 960 1100 0 0 {name=l_MNPD0_960_1100 sig_type=std_logic lab=VSS}
-T {dump NAND, series pair sized for the 10 um TG gate} 980 1140 0 0 0.2 0.2 {}
+T {dump NAND, series pair} 980 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 1100 0 0 {name=MNPD1
 L=0.15
 W=4

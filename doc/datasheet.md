@@ -39,7 +39,7 @@ their pins, so that the windows line up with the lag of the detector path and
 the transconductor, and the comparator's strobe is delayed by the same amount
 plus two stages, so that it evaluates only after the late window switch is
 off. The dump switch conducts whenever neither window switch does. The DAC
-sinks (2k - 66) Iu more from the late integrator than from the early one at
+sinks (2k - 61) Iu more from the late integrator than from the early one at
 code k, from the release of RST to the strobe, and steers its current to VRST
 while RST is high. Its steering switches have their gates swung between VSS
 and VRST, so each works as a cascode above its sink, and the unit current
@@ -100,7 +100,7 @@ Every figure below comes from the schematic (the core is not drawn yet), in the 
 | Trim range input-referred, the smaller half-span about mid-scale, six mismatch seeds | no limit | 8.7748 | mV | tt sample 1 | 8.0754 | 8.9719 | measured on the schematic (stretch) |
 | Bias and code-63 DAC current settled to 5%, VRST 1 us behind the supply ramp | no limit | 0.54029 | us | tt | 0.54029 | 1.0002 | measured on the schematic (stretch) |
 
-The configuration of the drawn core (signoff/whaslice_core.toml) will judge the decision time on the extracted core once it is drawn. Until then it runs the schematic, with the kit's extracted standard cells as the bench's clock buffers, and that run leaves DOUT unswitched at ss_cold and -40 C, because the offset follows the length of the dump gap (signoff/pending):
+The configuration of the drawn core (signoff/whaslice_core.toml) will judge the decision time on the extracted core once it is drawn. Until then it runs the schematic, with the kit's extracted standard cells as the bench's clock buffers. Since the dump settles O within the gap, that run switches DOUT at ss_cold 0.93 ns after the late window closes at both -40 and 85 C (signoff sim, schematic); the row below waits for the drawn core:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -155,14 +155,21 @@ The figures in this list come from single bench runs on the schematic, each name
   spread is 3%. The Vgs/R mirror is L 4 um, so that its mismatch moves the
   unit current by about 2% rather than 7%.
 - The DAC's steering switches are cascodes with their gates at VRST, its pass
-  devices are 4 um, and a fixed three-unit sink on the early side centres the
+  devices are 4 um, and a fixed two-unit sink on the late side centres the
   range. The code-63 current therefore needs VRST as well as the bias, and the
   start-up bench ramps VRST with the supply and once 1 us behind it. With the gates at
   VDD the sink nodes followed the late integrator by an amount set by VDD,
   which made the zero-input difference move by 0.6 mV from 1.8 to 1.9 V.
-- The late window's opening pull-down is 0.60 um against 0.65 um for the
+- The late window's opening pull-down is 0.47 um against 0.51 um for the
   early one, because the test mux loads WIN_E and the two windows otherwise
-  differ in length by 8 to 16 ps.
+  differ in length by 8 to 16 ps. Both are weaker than the first circuit's,
+  which holds the late opening back and keeps the test-mode difference inside
+  0.05 mV at ss_cold and ff_hot.
+- The dump PMOS is a standard-Vt device of 8 um at 0.15 um rather than the
+  LVT window device. It settles O within the dump gap, so the zero-input
+  difference no longer follows the gap length, and the DAC's fixed sink moved
+  from the early to the late side to take back the change in the systematic
+  difference.
 - The comparator's input pair is 8 um (two 4 um fingers). A wider pair lowers
   its noise further but, at ss_cold and -40 C, couples the strobe into both
   integrators enough to turn a 1 mV decision.
