@@ -91,12 +91,14 @@ proc winsw::inverter {half x nw pw input output {side left}} {
 }
 
 # A transmission gate: two PMOS fingers facing each other and the NMOS under
-# the first one, shifted so that both share the right column.
-proc winsw::transmission {half x pw nw left pgate ngate right} {
+# the first one, shifted so that both share the right column. A PMOS shorter
+# than 0.35 um keeps its outer terminal columns where they were.
+proc winsw::transmission {half x pw nw left pgate ngate right {ptype pfet_01v8_lvt} {pl 0.35}} {
     set x [expr {$x + 0.76}]
-    place $half p pfet_01v8_lvt $pw 0.35 $x $left $pgate $right
+    set shift [expr {(0.35 - $pl) / 2.0}]
+    place $half p $ptype $pw $pl [expr {$x + $shift}] $left $pgate $right
     place $half n nfet_01v8_lvt $nw 0.15 [expr {$x + 0.1}] $left $ngate $right right
-    place $half p pfet_01v8_lvt $pw 0.35 [expr {$x + 1.52}] $right $pgate $left right
+    place $half p $ptype $pw $pl [expr {$x + 1.52 - $shift}] $right $pgate $left right
     return [expr {$x + 2.855}]
 }
 
@@ -125,7 +127,7 @@ proc winsw {} {
     set x [winsw::inverter E $x 0.65 1.3 we_h we_e]
     set x [winsw::inverter E $x 0.65 1.3 we_e we_i]
     set x [winsw::inverter E $x 1 2 we_i we_d]
-    set x [winsw::inverter E $x 0.65 6 we_d p_e]
+    set x [winsw::inverter E $x 0.51 6 we_d p_e]
     set x [winsw::inverter E $x 0.65 1.3 p_e n_e]
     set x [winsw::nand E $x p_e pd_s p_d]
     set x [winsw::nand E $x p_e pd_s p_d]
@@ -136,7 +138,7 @@ proc winsw {} {
     set center $x
     set x [winsw::inverter C $x 1.5 3 RST p_r]
     set x [winsw::inverter C $x 0.65 1.3 p_d n_d]
-    set x [winsw::transmission C $x 5 1 VRST p_d n_d O]
+    set x [winsw::transmission C $x 4 1 VRST p_d n_d O pfet_01v8 0.15]
     set x [winsw::inverter C $x 0.65 1.3 p_r n_r right]
     set winsw::axis [expr {($center + $x - 0.575) / 2.0}]
     set width [expr {2 * $winsw::axis}]
@@ -148,7 +150,7 @@ proc winsw {} {
     set x [winsw::inverter L $x 0.65 1.3 wl_h wl_e]
     set x [winsw::inverter L $x 0.65 1.3 wl_e wl_i]
     set x [winsw::inverter L $x 1 2 wl_i wl_d]
-    set x [winsw::inverter L $x 0.6 6 wl_d p_l]
+    set x [winsw::inverter L $x 0.47 6 wl_d p_l]
     set x [winsw::inverter L $x 0.65 1.3 p_l n_l]
     set x [winsw::nand L $x p_l pd_s VSS]
     set x [winsw::nand L $x p_l pd_s VSS]
