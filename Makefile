@@ -60,6 +60,28 @@ build/layout/whaslice_core.gds: $(wildcard layout/*.tcl)
 ext: cells layout
 	signoff extract signoff/whaslice_core.toml whaslice_core
 
+# INNER PROBES ON THE EXTRACTED CORE
+# signoff maps a probe such as v(xcore.xsw.p_e) onto the extracted netlist only
+# where the deck instantiates the core itself; the slice's benches reach it
+# through whaslice. This stand-in runs window_edges and testmux_timing with
+# the flat names (xcore.xsw_p_e) at tt and ss_cold and prints their figures.
+PROBE_DECKS := window_edges testmux_timing
+.PHONY: inner-probes
+inner-probes: cells layout
+	@mkdir -p build/probe
+	@for deck in $(PROBE_DECKS); do \
+	    sed 's/xcore\.xsw\./xcore.xsw_/g' benches/$$deck.sp > build/probe/$$deck.sp; \
+	done
+	@{ echo 'include = "signoff/whaslice.limits.toml"'; \
+	   sed -n '/^\[library\]/,/^# MAIN FUNCTION/p' signoff/whaslice.toml | sed '$$d'; \
+	   for deck in $(PROBE_DECKS); do \
+	       printf '[[bench]]\nname = "%s"\ndeck = "build/probe/%s.sp"\n\n' $$deck $$deck; \
+	   done; } > build/probe/probes.toml
+	@for deck in $(PROBE_DECKS); do for corner in tt ss_cold; do \
+	    signoff sim build/probe/probes.toml $$deck --corner $$corner --out build/probe/$$deck.$$corner \
+	        | grep "^$$deck " || exit 1; \
+	done; done
+
 # TESTS AND SIGN-OFF
 # signoff exits 1 on SIGNOFF FAIL and 0 on OPEN or PASS.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

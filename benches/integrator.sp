@@ -9,8 +9,9 @@ integrator: zero-input difference, early and late gains, test-mode against norma
 * 36 uV that the include's reltol resolves, so this bench tightens it.
 .options reltol=1e-6
 
-* Each case is one settled frame and frame 1, whose integrators are read 50 ps
-* before the strobe. A difference is V(int_l) - V(int_e).
+* Each case is one settled frame and frame 1, whose integrators are read at
+* 6.75 ns, after the late window has closed at every corner on the extracted
+* core. A difference is V(int_l) - V(int_e).
 .save v(xslice.inte) v(xslice.intl)
 
 .control
@@ -19,43 +20,43 @@ alterparam level=0
 alterparam level_late=0
 alterparam vtest=0
 reset
-tran 5p 16.55n 0 100p
-meas tran late_end find v(xslice.intl) at=16.5n
-meas tran early_end find v(xslice.inte) at=16.5n
+tran 5p 16.8n 0 100p
+meas tran late_end find v(xslice.intl) at=16.75n
+meas tran early_end find v(xslice.inte) at=16.75n
 let difference = late_end - early_end
 set d_zero = "$&difference"
 
 alterparam level=1m
 reset
-tran 5p 16.55n 0 100p
-meas tran late_end find v(xslice.intl) at=16.5n
-meas tran early_end find v(xslice.inte) at=16.5n
+tran 5p 16.8n 0 100p
+meas tran late_end find v(xslice.intl) at=16.75n
+meas tran early_end find v(xslice.inte) at=16.75n
 let difference = late_end - early_end
 set d_early = "$&difference"
 
 alterparam level=0
 alterparam level_late=1m
 reset
-tran 5p 16.55n 0 100p
-meas tran late_end find v(xslice.intl) at=16.5n
-meas tran early_end find v(xslice.inte) at=16.5n
+tran 5p 16.8n 0 100p
+meas tran late_end find v(xslice.intl) at=16.75n
+meas tran early_end find v(xslice.inte) at=16.75n
 let difference = late_end - early_end
 set d_late = "$&difference"
 
 alterparam test_en=1
 alterparam level_late=0
 reset
-tran 5p 16.55n 0 100p
-meas tran late_end find v(xslice.intl) at=16.5n
-meas tran early_end find v(xslice.inte) at=16.5n
+tran 5p 16.8n 0 100p
+meas tran late_end find v(xslice.intl) at=16.75n
+meas tran early_end find v(xslice.inte) at=16.75n
 let difference = late_end - early_end
 set d_test_zero = "$&difference"
 
 alterparam vtest=1m
 reset
-tran 5p 16.55n 0 100p
-meas tran late_end find v(xslice.intl) at=16.5n
-meas tran early_end find v(xslice.inte) at=16.5n
+tran 5p 16.8n 0 100p
+meas tran late_end find v(xslice.intl) at=16.75n
+meas tran early_end find v(xslice.inte) at=16.75n
 let difference = late_end - early_end
 set d_test_level = "$&difference"
 

@@ -11,17 +11,17 @@ one_pulse: share of a bit-0 pulse that ends on the early capacitor
 .control
 alterparam pulses=0
 reset
-tran 5p 16.55n 0 100p
-meas tran early_idle find v(xslice.inte) at=16.5n
-meas tran late_idle find v(xslice.intl) at=16.5n
+tran 5p 16.8n 0 100p
+meas tran early_idle find v(xslice.inte) at=16.75n
+meas tran late_idle find v(xslice.intl) at=16.75n
 set e0 = "$&early_idle"
 set l0 = "$&late_idle"
 
 alterparam pulses=1
 reset
-tran 5p 16.55n 0 100p
-meas tran early_pulse find v(xslice.inte) at=16.5n
-meas tran late_pulse find v(xslice.intl) at=16.5n
+tran 5p 16.8n 0 100p
+meas tran early_pulse find v(xslice.inte) at=16.75n
+meas tran late_pulse find v(xslice.intl) at=16.75n
 
 let early_mv = (early_pulse - $e0) * 1e3
 let late_mv = (late_pulse - $l0) * 1e3

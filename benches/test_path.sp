@@ -7,8 +7,9 @@ test_path: test-path gain and test-mode against normal-mode difference at code 3
 * A 1.5 fC charge on VDET in the middle of the dump gap, for the gap weight
 Igap 0 vdet PULSE(0 {gap_current} 15.05n 5p 5p 10p 100n)
 
-* Each case is one settled frame and frame 1, whose integrators are read 50 ps
-* before the strobe. A difference is V(int_l) - V(int_e). The level on VDET
+* Each case is one settled frame and frame 1, whose integrators are read at
+* 6.75 ns, after the late window has closed at every corner on the extracted
+* core. A difference is V(int_l) - V(int_e). The level on VDET
 * covers the early window in normal mode, and the same level on VTEST is
 * carried through the test mux in test mode.
 .save v(xslice.inte) v(xslice.intl) v(xslice.inp) v(vrep)
@@ -19,20 +20,20 @@ alterparam test_en=0
 alterparam level=0
 alterparam vtest=0
 reset
-tran 5p 16.55n 0 100p
-meas tran late_end find v(xslice.intl) at=16.5n
-meas tran early_end find v(xslice.inte) at=16.5n
+tran 5p 16.8n 0 100p
+meas tran late_end find v(xslice.intl) at=16.75n
+meas tran early_end find v(xslice.inte) at=16.75n
 let difference = late_end - early_end
 set d_normal_zero = "$&difference"
 let area = integ(v(xslice.inp) - v(vrep))
-meas tran area_end find area at=16.5n
+meas tran area_end find area at=16.75n
 set area_zero = "$&area_end"
 
 alterparam level=1m
 reset
-tran 5p 16.55n 0 100p
-meas tran late_end find v(xslice.intl) at=16.5n
-meas tran early_end find v(xslice.inte) at=16.5n
+tran 5p 16.8n 0 100p
+meas tran late_end find v(xslice.intl) at=16.75n
+meas tran early_end find v(xslice.inte) at=16.75n
 let difference = late_end - early_end
 set d_normal_level = "$&difference"
 
@@ -40,17 +41,17 @@ set d_normal_level = "$&difference"
 alterparam test_en=1
 alterparam level=0
 reset
-tran 5p 16.55n 0 100p
-meas tran late_end find v(xslice.intl) at=16.5n
-meas tran early_end find v(xslice.inte) at=16.5n
+tran 5p 16.8n 0 100p
+meas tran late_end find v(xslice.intl) at=16.75n
+meas tran early_end find v(xslice.inte) at=16.75n
 let difference = late_end - early_end
 set d_test_zero = "$&difference"
 
 alterparam vtest=1m
 reset
-tran 5p 16.55n 0 100p
-meas tran late_end find v(xslice.intl) at=16.5n
-meas tran early_end find v(xslice.inte) at=16.5n
+tran 5p 16.8n 0 100p
+meas tran late_end find v(xslice.intl) at=16.75n
+meas tran early_end find v(xslice.inte) at=16.75n
 let difference = late_end - early_end
 set d_test_level = "$&difference"
 
@@ -59,13 +60,13 @@ alterparam test_en=0
 alterparam vtest=0
 alterparam gap_current=100u
 reset
-tran 5p 16.55n 0 100p
-meas tran late_end find v(xslice.intl) at=16.5n
-meas tran early_end find v(xslice.inte) at=16.5n
+tran 5p 16.8n 0 100p
+meas tran late_end find v(xslice.intl) at=16.75n
+meas tran early_end find v(xslice.inte) at=16.75n
 let difference = late_end - early_end
 set d_gap = "$&difference"
 let area = integ(v(xslice.inp) - v(vrep))
-meas tran area_end find area at=16.5n
+meas tran area_end find area at=16.75n
 set area_gap = "$&area_end"
 
 * GAINS AND INPUT-REFERRED FIGURES

@@ -12,7 +12,7 @@ window_edges: transconductor output and integrators at the window edges, frame 1
 + v(xslice.xdac.me) v(xslice.xdac.ml)
 
 .control
-tran 5p 16.55n 0 20p
+tran 5p 17n 0 20p
 let half = v(vdd)[0] / 2
 
 * EDGE TIMES
@@ -92,10 +92,10 @@ echo "intl_close_step_mv = $&intl_close_step_mv"
 * has had 0.25 ns since its integrator's closing step, the early one over 1 ns,
 * so the difference of the two lags shows what the late step left behind. Each
 * lag also holds the DC drop of its side's DAC current across the pass switch.
-meas tran e_read find v(xslice.inte) at=16.5n
-meas tran l_read find v(xslice.intl) at=16.5n
-meas tran me_read find v(xslice.xdac.me) at=16.5n
-meas tran ml_read find v(xslice.xdac.ml) at=16.5n
+meas tran e_read find v(xslice.inte) at=16.75n
+meas tran l_read find v(xslice.intl) at=16.75n
+meas tran me_read find v(xslice.xdac.me) at=16.75n
+meas tran ml_read find v(xslice.xdac.ml) at=16.75n
 let dac_lag_early_mv = (e_read - me_read) * 1e3
 let dac_lag_late_mv = (l_read - ml_read) * 1e3
 echo "dac_lag_early_mv = $&dac_lag_early_mv"
