@@ -60,6 +60,11 @@ build/layout/whaslice_core.gds: $(wildcard layout/*.tcl)
 ext: cells layout
 	signoff extract signoff/whaslice_core.toml whaslice_core
 
+# The datasheet's picture of the drawn core, with KLayout's Python
+.PHONY: layout-plot
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/whaslice_core.gds whaslice_core doc/layout.png 600
+
 # INNER PROBES ON THE EXTRACTED CORE
 # signoff maps a probe such as v(xcore.xsw.p_e) onto the extracted netlist only
 # where the deck instantiates the core itself; the slice's benches reach it

@@ -1,4 +1,6 @@
-"""Draw a PNG of a GDS cell with the kit's layer colours (doc/ plots)."""
+"""Draw a PNG of a GDS cell with the kit's layer colours; doc/layout.png is made by
+   $PYTHON_EXE layout/plot.py build/layout/whaslice_core.gds whaslice_core doc/layout.png 600 (make layout-plot)
+"""
 
 import sys
 

@@ -1,61 +1,100 @@
 # Layout of the core
 
-The core is drawn by Magic Tcl scripts in layout/, one block a file. Each file
-defines one procedure that draws its block as a cell with the kit's device
-generators and wires it by explicit paths. Three blocks are drawn so far.
+The core whaslice_core is drawn by Magic Tcl scripts in layout/, one block a
+file. Each block script defines one procedure that draws its block as a cell
+with the kit's device generators and wires it by explicit paths, and
+layout/whaslice_core.tcl places the four cells and wires them together.
+`make layout` writes build/layout/whaslice_core.gds, and `make ext` extracts
+it with `signoff extract` (capacitance only) into build/extracted/. Neither is
+committed. layout/draw.tcl holds the painting procedures that the scripts
+share, and layout/plot.py draws doc/layout.png from the GDS.
 
-| Cell | Script | Size | Pins |
+![Drawn core](layout.png)
+
+## Floorplan
+
+The blocks are stacked with their left edges on one line, 2.4 um apart:
+the comparator at the bottom, then the capacitor array, the window switches
+and the transconductor. The transconductor is upside down, so that its
+output and its VDD rail face the window switches and O stays short. The core
+is 94.0 x 115.8 um.
+
+| Cell | Script | Size | Placed at |
 |---|---|---|---|
-| caps | layout/caps.tcl, `caps::draw` | 19.56 x 19.46 um | INTE metal4 at (0.30, 9.13), INTL metal4 at (19.26, 10.33), VSS metal3 along the bottom and top edges |
-| comparator | layout/comparator.tcl, `comparator` | 66.64 x 18.4 um | VSS and VDD metal1 rails (0 to 1.2 um, 17.0 to 18.2 um), STROBE, OUT, INM and INP metal2 at the left edge (y 14.05, 13.40, 10.80, 10.15 um) |
-| ota | layout/ota.tcl, `ota` | 37.0 x 56.8 um | VSS and VDD metal1 rails (0 to 1.2 um, 55.6 to 56.8 um), VBN, INM, INP, VCN, VPC and O metal2 at the left edge (y 12.275, 19.2, 26.6, 37.6, 40.68, 42.5 um) |
+| comparator | layout/comparator.tcl, `comparator` | 66.64 x 18.4 um | (21.2, 0) |
+| caps | layout/caps.tcl, `caps::draw` | 19.56 x 19.46 um | (21.2, 20.8) |
+| winsw | layout/winsw.tcl, `winsw` | 47.15 x 13.59 um | (21.2, 42.66) |
+| ota | layout/ota.tcl, `ota` | 37.0 x 56.8 um | (21.2, 58.16), mirrored |
+
+Every signal runs in a channel left of the blocks, one metal3 column a net,
+with a metal2 stub (metal4 for the capacitor pins) into each block pin. A
+port's column runs on to the bottom edge, or to the top edge for the
+transconductor's inputs and bias lines, and carries the port label there.
+VSS shield columns flank INTE and INTL and stand between the clock columns,
+whose edges overlap in time. The block rails join two metal3 supply straps
+right of the blocks, and the capacitors' bottom plates join the VSS strap on
+metal3.
+
+| Ports at the bottom edge | Ports at the top edge | On the supply straps |
+|---|---|---|
+| WIN_L, WIN_E, RST, STROBE, DOUT, VRST, INTE, INTL | INP, VREP, VBN, VPC, VCN | VSS, VDD |
+
+## Blocks
 
 The capacitors are a 2 x 2 common-centroid array of 100 fF units, INTE on one
-diagonal and INTL on the other, each net routed on metal4 with one metal5 hop
-of equal length over the other's track. The comparator's input pair is a
-cross-coupled quad of 4 um halves, with no dummies.
+diagonal and INTL on the other. Both nets leave on the left on metal4 tracks
+that span the array, with one metal5 hop of equal length over the other's
+track.
 
 In the transconductor, each input device is split into two 32 um halves of
 four fingers. XM1 takes the lower left and upper right halves and XM2 the
-other two, so the two rows of eight fingers share their tail strips. A
-one-finger dummy (W 8 um, L 0.18 um) ends each row on both sides, four in
-all, with gate, source and drain on VSS through the substrate ring round the
-quad. The tail runs along the VSS rail as one 18-finger device. The
-cascodes, the PMOS mirror and its cascodes are pairs of equal devices side by
-side, the PMOS in one n-well with ntap along the VDD rail and both sides. The
-two MIM capacitors stand to the right, CVCN beside the quad and CVPC beside
-the PMOS, with no metal3 under them but their own plates.
+other two. A one-finger dummy (W 8 um, L 0.18 um) ends each row on both
+sides, four in all, with gate, source and drain on VSS. The tail runs along
+the VSS rail as one 18-finger device, and the two MIM capacitors stand beside
+the devices with no metal3 under them but their own plates.
 
-## Checks run on each cell alone
+In the window switches, the late half is the mirror image of the early half
+about the dump gate. INTE and INTL run the full width inside a band of VRST
+shield tracks, and every stub that crosses the band crosses both integrator
+tracks, so both couple alike to each switching net. Both window pins run the
+full width on their own tracks, with the window gate lines between them.
 
-- Magic's full rules (`drc style drc(full)`): 0 errors for all three cells.
-- The kit's KLayout deck, sky130A_mr.drc, on one thread with
-  `-rd feol=1 -rd beol=1 -rd offgrid=1`: 0 items for all three cells. Note that the
-  deck checks no front-end or back-end rule without these options.
-- Netgen against the block's netlist: caps matches tests/cases/caps.spice,
-  and comparator matches build/xschem/comparator.spice once its cw_* wire
-  loads are taken out, as they will be when the core is drawn. The
-  transconductor's schematic has lost its wire loads, and ota matches
-  build/xschem/ota.spice with its four shorted dummies added to a copy.
-  The sign-off drops shorted dummies, so the schematic does not carry them.
+In the comparator, the input pair is a cross-coupled quad of 4 um halves.
+The tracks of the two halves mirror about the tail: each input lies between
+the tail and its own device's drain, and each latch node between that drain
+and its own SR input.
 
-These checks were run by hand. The top cell, the window switch cell, `make ext` and the sign-off of the drawn core are not built yet
-(signoff/pending).
+## Checks
+
+The sign-off runs Magic's full rules, the kit's KLayout deck and the LVS on
+the core (`signoff run signoff/whaslice_core.toml`). While drawing, each cell
+was also checked alone: Magic's full rules, the KLayout deck on one thread
+with `-rd feol=1 -rd beol=1 -rd offgrid=1` (the deck checks no front-end or
+back-end rule without these options), and netgen against the block's
+netlist. The transconductor matches its netlist once its four shorted
+dummies are added to a copy; the sign-off drops shorted dummies, so the
+schematic does not carry them.
+
+The planted layout fault tests/faults/layout_cap_via.patch leaves out the
+via3s that join the capacitor array's pins to the INTE and INTL columns.
+The analog configuration expects it to fail lvs.
 
 ## Hazards
 
 - The generators paint at the origin whatever the box is, so each script
   draws a device there and moves it into place.
 - Magic's `load` reads any cell of the same name already in the current
-  folder, so each procedure erases its cell first. Run the scripts from
-  build/.
-- A lone MIM unit extracts about 4.8 fF from its top to its bottom plate in
-  Magic, which the MIM model may already hold. Check this before the core's
-  extracted capacitance is trusted.
+  folder, and `erase` keeps a stale cell's instances, so each procedure
+  clears its cell first and `make layout` removes the old .mag files.
 - The MIM generator sets the cell's FIXED_BBOX to its own outline, which
-  Magic writes as a boundary shape. layout/ota.tcl sets it to the cell's
-  outline after the last capacitor.
-- In the transconductor, Magic's extraction (capacitance only, run by hand on
-  the drawn cell) gives 7.4 fF of wiring on O, 10.4 fF on mi, 20.2 fF on d1
-  and d2 and 55 fF on tail. About 11 fF of each drain is the sidewall between
-  the pair's interleaved source and drain strips.
+  Magic writes as a boundary shape. The capacitor and transconductor scripts
+  set it to the cell's outline after the last capacitor.
+- `findlabel` leaves the box where it was when a label is missing, so the
+  top script parks the box off the cell first and stops on a missing pin.
+- A lone MIM unit extracts about 4.8 fF from its top plate's metal4 to its
+  bottom plate, which the kit's MIM model, with its own perimeter term, may
+  already hold. It adds about 10 fF to each integrator, alike on both.
+- signoff maps a probe of an inner net onto the extracted netlist only where
+  the deck instantiates the core itself. The slice's benches reach the core
+  through whaslice, so `make inner-probes` runs window_edges and
+  testmux_timing with the flat names in their place (signoff/pending).
