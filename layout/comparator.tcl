@@ -1,39 +1,66 @@
-# StrongARM comparator with SR latch and strobe buffer, drawn as cell comparator.
-# Every terminal has its own column: a metal2 stub runs from the device to the
-# metal3 track of its net, so no two stubs share an x position.
+# StrongARM comparator with SR latch and strobe buffer, drawn as cell
+# comparator. The right half is the mirror image of the left half about the
+# axis, each device of the on side facing its twin of the op side. Every
+# terminal has its own column: a metal2 stub runs from the device to the
+# metal3 track of its net. Twin nets share their track heights, and the
+# nets that reach the other half swap heights at the axis.
 
 namespace eval comparator {
     variable terms
+    variable axis 0
+
+    # Left-half net and its right-half twin
+    variable twins {on op xn xp INP INM set reset q_b q qb_s0 q_s0 q_bd q_n
+                    xn_lo xp_lo INP_lo INM_lo}
+
+    # Track heights of the left-half nets, on their own half and, for the
+    # nets that cross the axis, on the other half
+    variable home {INP 7.55 xn 10.55 on 12.80 q_b 15.05 set 6.05 qb_s0 9.80 q_bd 12.05
+                   xn_lo 1.7 INP_lo 2.35}
+    variable away {INP 9.05 xn 11.30 on 13.55 q_b 15.80}
+
+    # Nets on both halves and the strobe buffer's own nets
+    variable shared {clk 5.30 tail 8.30 tail_lo 3.0 OUT 14.30}
+    variable local {STROBE 2.35 clk_h 10.55 clk_e 11.30 clk_i 10.55 clk_d 11.30 clk_b 10.55}
+
+    # Crossover half-spacing about the axis
+    variable reach 0.4
 }
 
+# The cell is drawn 100 um off the origin, where draw::device paints, and
+# moved back at the end.
 proc comparator::rect {layer x1 y1 x2 y2} {
-    box {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
-    paint $layer
-}
-
-proc comparator::via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    draw::rect $layer [expr {$x1 + 100}] [expr {$y1 + 100}] [expr {$x2 + 100}] [expr {$y2 + 100}]
 }
 
 proc comparator::via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    draw::via2 [expr {$x + 100}] [expr {$y + 100}]
+}
+
+proc comparator::via3 {x y} {
+    draw::via3 [expr {$x + 100}] [expr {$y + 100}]
 }
 
 proc comparator::terminal {net x y} {
     variable terms
-    if {$net ne "VSS" && $net ne "VDD"} {
-        via1 $x $y
-    }
+    if {$net eq "VSS" || $net eq "VDD"} return
+    draw::via1 [expr {$x + 100}] [expr {$y + 100}]
     lappend terms($net) [list $x $y]
 }
 
-# Rows: n and p are the plain NMOS and PMOS rows, qb and qt the bottom and top
-# rows of the input quad. Source left, drain right, gate column left of source.
-proc comparator::device {row type w l x source gate drain} {
+proc comparator::twin {net} {
+    variable twins
+    set index [lsearch -exact $twins $net]
+    if {$index < 0} {
+        return $net
+    }
+    return [lindex $twins [expr {$index ^ 1}]]
+}
+
+# Rows: n and p are the NMOS and PMOS rows, qb and qt the bottom and top rows
+# of the input quad. The gate column lies 0.44 um outside the diffusion
+# column on the side given.
+proc comparator::device {row type w l x left gate right side} {
     switch $row {
         n  {set bottom 1.6; set top [expr {$bottom + $w}]; set oy [expr {$bottom + $w / 2.0 + 0.155}]
             set gy [expr {$top + 0.275}]; set contacts {topc 1 botc 0}}
@@ -44,45 +71,119 @@ proc comparator::device {row type w l x source gate drain} {
         p  {set top 16.3; set bottom [expr {$top - $w}]; set oy [expr {$bottom + $w / 2.0 - 0.18}]
             set gy [expr {$bottom - 0.32}]; set contacts {topc 0 botc 1}}
     }
-    # The generator always paints at the origin, which is kept empty.
-    set params [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
-        [list w $w l $l nf 1 guard 0] $contacts]
-    sky130::sky130_fd_pr__${type}_draw $params
-    box -1um -3um 1um 3um
-    select area
-    move e [format %.3fum $x]
-    move n [format %.3fum $oy]
-    select clear
+    draw::device $type [expr {$x + 100}] [expr {$oy + 100}] \
+        [concat [list w $w l $l nf 1 guard 0] $contacts]
 
-    set xs [expr {$x - $l / 2.0 - 0.145}]
-    set xd [expr {$x + $l / 2.0 + 0.145}]
-    set xg [expr {$xs - 0.44}]
+    set xl [expr {$x - $l / 2.0 - 0.145}]
+    set xr [expr {$x + $l / 2.0 + 0.145}]
     set ym [expr {($bottom + $top) / 2.0}]
 
     # gate jog to its own column
-    rect metal1 [expr {$xg - 0.13}] [expr {$gy - 0.115}] $x [expr {$gy + 0.115}]
+    if {$side eq "left"} {
+        set xg [expr {$xl - 0.44}]
+        rect metal1 [expr {$xg - 0.13}] [expr {$gy - 0.115}] $x [expr {$gy + 0.115}]
+    } else {
+        set xg [expr {$xr + 0.44}]
+        rect metal1 $x [expr {$gy - 0.115}] [expr {$xg + 0.13}] [expr {$gy + 0.115}]
+    }
     terminal $gate $xg $gy
 
-    switch $source {
-        VSS {rect metal1 [expr {$xs - 0.115}] 1.2 [expr {$xs + 0.115}] $bottom}
-        VDD {rect metal1 [expr {$xs - 0.115}] $top [expr {$xs + 0.115}] 17.0}
-        default {terminal $source $xs $ym}
+    foreach net [list $left $right] column [list $xl $xr] {
+        switch $net {
+            VSS {rect metal1 [expr {$column - 0.115}] 1.2 [expr {$column + 0.115}] $bottom}
+            VDD {rect metal1 [expr {$column - 0.115}] $top [expr {$column + 0.115}] 17.0}
+            default {terminal $net $column $ym}
+        }
     }
-    terminal $drain $xd $ym
 }
 
-# A row of minimum-length devices left to right from x, one
-# {w source gate drain} group each; returns the x after the last.
-proc comparator::row {row type x devices} {
-    foreach {w source gate drain} $devices {
-        set x [expr {$x + 0.79 + 0.3}]
-        device $row $type $w 0.15 $x $source $gate $drain
-        set x [expr {$x + 0.365}]
+# A device given by its distance u from the axis and its left-half nets,
+# inner diffusion first; the gate column is on the outer side. Half R is the
+# mirror image with the twin nets.
+proc comparator::place {half row type w l u inner gate outer} {
+    variable axis
+    if {$half eq "L"} {
+        device $row $type $w $l [expr {$axis - $u}] $outer $gate $inner left
+    } else {
+        device $row $type $w $l [expr {$axis + $u}] [twin $inner] [twin $gate] [twin $outer] right
     }
-    return $x
+}
+
+# Centre distance from the axis of slot k, 1.455 um a slot
+proc comparator::slot {k} {
+    return [expr {3.8 + 1.455 * ($k - 1) + 0.57}]
+}
+
+# An inverter, NMOS under PMOS in one slot
+proc comparator::inverter {half k nw pw input output} {
+    place $half n nfet_01v8 $nw 0.15 [slot $k] $output $input VSS
+    place $half p pfet_01v8 $pw 0.15 [slot $k] $output $input VDD
+}
+
+# One half of the StrongARM and its SR latch, slots counted from the axis
+proc comparator::half {half} {
+    variable axis
+
+    # PAIR QUAD
+    # Bottom left XM1, top left XM2; on the right the other halves
+    place $half qb nfet_01v8 4 0.5 1.395 xn_lo INP_lo tail_lo
+    place $half qt nfet_01v8 4 0.5 1.395 xp INM tail
+
+    # Links from the quad's low tracks to the main ones
+    foreach {net u} {xn_lo 2.7 INP_lo 3.2 tail_lo 3.7} {
+        set x [expr {$half eq "L" ? $axis - $u : $axis + $u}]
+        set low [expr {$half eq "L" ? $net : [twin $net]}]
+        set high [string map {_lo {}} $low]
+        set y [dict get [concat $comparator::home $comparator::shared] $net]
+        lappend comparator::terms($low) [list $x $y]
+        lappend comparator::terms($high) [list $x $y]
+    }
+
+    # LATCH
+    # XM0 is drawn as its two 3 um fingers, one a half
+    place $half n nfet_01v8 3 0.15 [slot 1] tail clk VSS
+    place $half p pfet_01v8 1 0.15 [slot 1] xn clk VDD
+    place $half n nfet_01v8 2 0.15 [slot 2] on op xn
+    place $half p pfet_01v8 2 0.15 [slot 2] on op VDD
+    place $half p pfet_01v8 1 0.15 [slot 3] on clk VDD
+    inverter $half 4 0.65 1.3 on set
+
+    # SR LATCH
+    place $half n nfet_01v8 1 0.15 [slot 5] q_b set VSS
+    place $half p pfet_01v8 2 0.15 [slot 5] VDD set qb_s0
+    place $half n nfet_01v8 1 0.15 [slot 6] q_b q VSS
+    place $half p pfet_01v8 2 0.15 [slot 6] q_b q qb_s0
+    inverter $half 7 0.65 1.3 q_b q_bd
+}
+
+# Two twin nets swap heights at the axis, the left net on metal2 and the
+# right one on metal4 over it. Taking metal4 for the left net of a pair
+# instead moved the xn and xp wiring 0.9 % apart, so all pairs keep one
+# order.
+proc comparator::crossover {net low high} {
+    variable axis
+    variable reach
+    set left [expr {$axis - $reach}]
+    set right [expr {$axis + $reach}]
+    foreach start [list $left $right] end [list $right $left] layer {metal2 metal4} {
+        if {$layer eq "metal2"} {
+            via2 $start $low
+            via2 $end $high
+            rect metal2 [expr {$start - 0.14}] $low [expr {$start + 0.14}] $high
+            rect metal2 [expr {min($start, $end) - 0.14}] [expr {$high - 0.14}] \
+                [expr {max($start, $end) + 0.14}] [expr {$high + 0.14}]
+        } else {
+            via3 $start $low
+            via3 $end $high
+            rect metal4 [expr {$start - 0.15}] $low [expr {$start + 0.15}] $high
+            rect metal4 [expr {min($start, $end) - 0.15}] [expr {$high - 0.15}] \
+                [expr {max($start, $end) + 0.15}] [expr {$high + 0.15}]
+        }
+    }
 }
 
 proc comparator {} {
+    variable ::comparator::axis
     array unset ::comparator::terms
     load comparator
     tech unlock *
@@ -92,80 +193,82 @@ proc comparator {} {
     erase *
     erase labels
 
+    set axis 23.8
+    set width [expr {2 * $axis}]
+
+    # HALVES
+    comparator::half L
+    comparator::half R
+
+    # OUTPUT INVERTER
+    # Given by the left-half names as every device: its gate is q_n, which
+    # alone drives the output, while q_bd loads q_b alike.
+    comparator::place R n nfet_01v8 1.3 0.15 [comparator::slot 8] OUT q_bd VSS
+    comparator::place R p pfet_01v8 2.6 0.15 [comparator::slot 8] OUT q_bd VDD
+
+    # STROBE BUFFER
+    # Outside the left half, beyond the ends of the twin tracks
+    set k 8
+    foreach {nw pw input output} {2 4 clk_b clk  0.65 1.3 clk_d clk_b  0.65 1.3 clk_i clk_d
+                                  0.65 1.3 clk_e clk_i  0.65 1.3 clk_h clk_e  0.65 1.3 STROBE clk_h} {
+        comparator::inverter L $k $nw $pw $input $output
+        incr k
+    }
+
     # TRACKS
-    # Quad nets have a low track under the quad and a main one above its bottom row.
-    # The tracks of the two halves mirror about the tail: each input lies
-    # between the tail and its own device's drain, each latch node between
-    # that drain and its own SR input.
-    set k 0
-    foreach {net} {xn_lo INP_lo tail_lo INM_lo xp_lo} {
-        set track($net) [expr {1.7 + 0.65 * $k}]
-        incr k
+    # A twin net has a segment on each half, at its home height on its own
+    # half and at its twin's far height on the other. Each segment also
+    # covers the mirror image of its twin's segment, so the two are mirror
+    # images whatever the pins add, and a shared net's track is symmetric
+    # about the axis.
+    foreach {net y} [concat $comparator::shared $comparator::local] {
+        set height($net) $y
+        set symmetric($net) [dict exists $comparator::shared $net]
     }
-    set k 0
-    foreach {net} {q q_b q_s0 qb_s0 q_n q_bd clk_b clk_d
-                   set on xn INP tail INM xp op reset clk OUT STROBE clk_i clk_e clk_h} {
-        set track($net) [expr {1.7 + 0.65 * $k}]
-        incr k
+    foreach {net y} $comparator::home {
+        set height($net,L) $y
+        set height([comparator::twin $net],R) $y
+        set symmetric($net) 1
+        set symmetric([comparator::twin $net]) 1
     }
-
-    # PINS AND LINKS
-    foreach net {INP INM OUT STROBE} {
-        comparator::terminal $net 0.3 $track($net)
+    foreach {net y} $comparator::away {
+        set height($net,R) $y
+        set height([comparator::twin $net],L) $y
     }
-    set x 1.0
-    foreach net {xn INP tail INM xp} {
-        lappend comparator::terms($net) [list $x $track(${net}_lo)]
-        lappend comparator::terms(${net}_lo) [list $x $track(${net}_lo)]
-        set x [expr {$x + 0.5}]
-    }
-
-    # PAIR QUAD
-    # XM1 (A) and XM2 (B) as four 4 um halves, A B on the bottom row, B A on top
-    set x1 4.4
-    set x2 [expr {$x1 + 1.7}]
-    comparator::device qb nfet_01v8 4 0.5 $x1 tail_lo INP_lo xn_lo
-    comparator::device qb nfet_01v8 4 0.5 $x2 tail_lo INM_lo xp_lo
-    comparator::device qt nfet_01v8 4 0.5 $x1 tail INM xp
-    comparator::device qt nfet_01v8 4 0.5 $x2 tail INP xn
-    set x [expr {$x2 + 0.54}]
-
-    # NMOS ROW
-    # XM0 is drawn as its two 3 um fingers
-    set x [comparator::row n nfet_01v8 $x {
-        3 VSS clk tail  3 VSS clk tail
-        2 xn op on  2 xp on op
-        0.65 VSS on set  0.65 VSS op reset
-        1 VSS reset q  1 VSS q_b q  1 VSS set q_b  1 VSS q q_b
-        0.65 VSS q q_n  0.65 VSS q_b q_bd  1.3 VSS q_n OUT
-        0.65 VSS clk_d clk_b  2 VSS clk_b clk
-        0.65 VSS clk_e clk_i  0.65 VSS clk_i clk_d
-        0.65 VSS STROBE clk_h  0.65 VSS clk_h clk_e
-    }]
-    set nwell_left [expr {$x + 0.6}]
-    set x [expr {$x + 1.2}]
-
-    # PMOS ROW
-    set x [comparator::row p pfet_01v8 $x {
-        2 VDD op on  2 VDD on op
-        1 VDD clk on  1 VDD clk op  1 VDD clk xn  1 VDD clk xp
-        1.3 VDD on set  1.3 VDD op reset
-        2 VDD reset q_s0  2 q_s0 q_b q  2 VDD set qb_s0  2 qb_s0 q q_b
-        1.3 VDD q q_n  1.3 VDD q_b q_bd  2.6 VDD q_n OUT
-        1.3 VDD clk_d clk_b  4 VDD clk_b clk
-        1.3 VDD clk_e clk_i  1.3 VDD clk_i clk_d
-        1.3 VDD STROBE clk_h  1.3 VDD clk_h clk_e
-    }]
-    set width [expr {$x + 0.6}]
-
-    # STUBS AND TRACKS
     foreach net [array names comparator::terms] {
-        if {$net eq "VSS" || $net eq "VDD"} continue
-        set y $track($net)
-        set xs {}
         foreach point $comparator::terms($net) {
             lassign $point px py
-            lappend xs $px
+            set key $net
+            if {![info exists height($net)]} {
+                set key $net,[expr {$px < $axis ? "L" : "R"}]
+            }
+            lappend points($key) $point
+        }
+    }
+
+    # Crossover ends and pins
+    set reach $comparator::reach
+    foreach {net y} $comparator::away {
+        set twin [comparator::twin $net]
+        lappend points($net,L) [list [expr {$axis - $reach}] {}]
+        lappend points($net,R) [list [expr {$axis + $reach}] {}]
+        lappend points($twin,R) [list [expr {$axis + $reach}] {}]
+        lappend points($twin,L) [list [expr {$axis - $reach}] {}]
+    }
+    set pins {STROBE INP INM OUT}
+    foreach net $pins {
+        set key [expr {[info exists height($net)] ? $net : "$net,L"}]
+        set pin($net) $height($key)
+        comparator::terminal $net 0.3 $pin($net)
+        lappend points($key) [list 0.3 $pin($net)]
+    }
+
+    # STUBS
+    foreach key [array names points] {
+        set y $height($key)
+        foreach point $points($key) {
+            lassign $point px py
+            if {$py eq ""} continue
             set low [expr {min($py, $y)}]
             set high [expr {max($py, $y)}]
             if {$high > $low} {
@@ -173,36 +276,65 @@ proc comparator {} {
             }
             comparator::via2 $px $y
         }
+    }
+
+    # SEGMENTS
+    foreach key [array names points] {
+        lassign [split $key ,] net side
+        set xs [lmap point $points($key) {lindex $point 0}]
+        if {$side ne ""} {
+            set mirror [comparator::twin $net],[expr {$side eq "L" ? "R" : "L"}]
+            if {[info exists points($mirror)]} {
+                foreach point $points($mirror) {
+                    lappend xs [expr {2 * $axis - [lindex $point 0]}]
+                }
+            }
+        } elseif {$symmetric($net)} {
+            foreach x $xs {
+                lappend xs [expr {2 * $axis - $x}]
+            }
+        }
         set xs [lsort -real $xs]
+        set y $height($key)
         comparator::rect metal3 [expr {[lindex $xs 0] - 0.17}] [expr {$y - 0.17}] \
             [expr {[lindex $xs end] + 0.17}] [expr {$y + 0.17}]
     }
 
+    # CROSSOVERS
+    foreach {net y} $comparator::away {
+        comparator::crossover $net [dict get $comparator::home $net] $y
+    }
+
     # RAILS AND TAPS
+    # One n-well a half, clear of the quad
+    set inner 3.0
     comparator::rect metal1 0 0 $width 1.2
     comparator::rect psubdiff 0.3 0.3 [expr {$width - 0.3}] 0.9
     comparator::rect psubdiffcont 0.42 0.42 [expr {$width - 0.42}] 0.78
     comparator::rect locali 0.32 0.35 [expr {$width - 0.32}] 0.85
     comparator::rect viali 0.42 0.42 [expr {$width - 0.42}] 0.78
     comparator::rect metal1 0 17.0 $width 18.2
-    comparator::rect nwell $nwell_left 11.0 $width 18.4
-    comparator::rect nsubdiff [expr {$nwell_left + 0.3}] 17.3 [expr {$width - 0.3}] 17.9
-    comparator::rect nsubdiffcont [expr {$nwell_left + 0.42}] 17.42 [expr {$width - 0.42}] 17.78
-    comparator::rect locali [expr {$nwell_left + 0.32}] 17.35 [expr {$width - 0.32}] 17.85
-    comparator::rect viali [expr {$nwell_left + 0.42}] 17.42 [expr {$width - 0.42}] 17.78
+    foreach {left right} [list 0 [expr {$axis - $inner}] [expr {$axis + $inner}] $width] {
+        comparator::rect nwell $left 11.0 $right 18.4
+        comparator::rect nsubdiff [expr {$left + 0.3}] 17.3 [expr {$right - 0.3}] 17.9
+        comparator::rect nsubdiffcont [expr {$left + 0.42}] 17.42 [expr {$right - 0.42}] 17.78
+        comparator::rect locali [expr {$left + 0.32}] 17.35 [expr {$right - 0.32}] 17.85
+        comparator::rect viali [expr {$left + 0.42}] 17.42 [expr {$right - 0.42}] 17.78
+    }
+
+    select top cell
+    box 0um 0um 200um 200um
+    select area
+    move w 100um
+    move s 100um
+    select clear
 
     # LABELS
-    set index 1
-    foreach {net layer} {VDD metal1 VSS metal1 STROBE metal2 INP metal2 INM metal2 OUT metal2} {
-        if {$net eq "VDD"} {
-            box 0um 17.0um 0.5um 18.2um
-        } elseif {$net eq "VSS"} {
-            box 0um 0um 0.5um 1.2um
-        } else {
-            comparator::rect metal2 0 [expr {$track($net) - 0.185}] 0.44 [expr {$track($net) + 0.185}]
-        }
-        label $net w $layer
-        port make $index
+    draw::pin VDD metal1 0 17.0 0.5 18.2 1
+    draw::pin VSS metal1 0 0 0.5 1.2 2
+    set index 3
+    foreach net $pins {
+        draw::pin $net metal2 0 [expr {$pin($net) - 0.185}] 0.44 [expr {$pin($net) + 0.185}] $index
         incr index
     }
     select top cell

@@ -7,13 +7,27 @@ generators and wires it by explicit paths. Three blocks are drawn so far.
 | Cell | Script | Size | Pins |
 |---|---|---|---|
 | caps | layout/caps.tcl, `caps::draw` | 19.56 x 19.46 um | INTE metal4 at (0.30, 9.13), INTL metal4 at (19.26, 10.33), VSS metal3 along the bottom and top edges |
-| comparator | layout/comparator.tcl, `comparator` | 66.64 x 18.4 um | VSS and VDD metal1 rails (0 to 1.2 um, 17.0 to 18.2 um), STROBE, OUT, INM and INP metal2 at the left edge (y 14.05, 13.40, 10.80, 10.15 um) |
+| comparator | layout/comparator.tcl, `comparator` | 47.6 x 18.4 um | VSS and VDD metal1 rails (0 to 1.2 um, 17.0 to 18.2 um), STROBE, INP, INM and OUT metal2 at the left edge (y 2.35, 7.55, 9.05, 14.30 um) |
 | ota | layout/ota.tcl, `ota` | 37.0 x 56.8 um | VSS and VDD metal1 rails (0 to 1.2 um, 55.6 to 56.8 um), VBN, INM, INP, VCN, VPC and O metal2 at the left edge (y 12.275, 19.2, 26.6, 37.6, 40.68, 42.5 um) |
 
 The capacitors are a 2 x 2 common-centroid array of 100 fF units, INTE on one
 diagonal and INTL on the other, each net routed on metal4 with one metal5 hop
 of equal length over the other's track. The comparator's input pair is a
 cross-coupled quad of 4 um halves, with no dummies.
+
+The comparator is drawn as two mirror images about an axis through the quad.
+Each device of the on side (XM3, XM5, XM7, XM9, XMNON, XMPON, one finger of
+XM0 and the SR half driven by set) faces its twin at the mirrored place, and
+twin nets run on tracks of the same height. The nets that reach the other
+half (INP and INM, xn and xp, on and op, q_b and q) swap heights at the
+axis, one on metal2 and its twin on metal4 over it. Each twin track also
+covers the mirror image of its twin's, so INP and INM, which leave at the
+left edge, end in equal stubs at the right edge. The strobe buffer stands
+beyond the left half and the output inverter beyond the right half, outside
+the twin tracks. On the extracted core (make layout, signoff extract,
+capacitance only) on and op carry 13.44 and 13.46 fF of wiring, xn and xp
+9.87 and 9.94 fF, set and reset 6.32 fF each, and INTE and INTL couple to
+each comparator net within 0.07 fF of each other, twin for twin.
 
 In the transconductor, each input device is split into two 32 um halves of
 four fingers. XM1 takes the lower left and upper right halves and XM2 the
