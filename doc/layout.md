@@ -21,7 +21,7 @@ is 94.0 x 115.8 um.
 
 | Cell | Script | Size | Placed at |
 |---|---|---|---|
-| comparator | layout/comparator.tcl, `comparator` | 66.64 x 18.4 um | (21.2, 0) |
+| comparator | layout/comparator.tcl, `comparator` | 47.6 x 18.4 um | (21.2, 0) |
 | caps | layout/caps.tcl, `caps::draw` | 19.56 x 19.46 um | (21.2, 20.8) |
 | winsw | layout/winsw.tcl, `winsw` | 47.15 x 13.59 um | (21.2, 42.66) |
 | ota | layout/ota.tcl, `ota` | 37.0 x 56.8 um | (21.2, 58.16), mirrored |
@@ -59,10 +59,19 @@ shield tracks, and every stub that crosses the band crosses both integrator
 tracks, so both couple alike to each switching net. Both window pins run the
 full width on their own tracks, with the window gate lines between them.
 
-In the comparator, the input pair is a cross-coupled quad of 4 um halves.
-The tracks of the two halves mirror about the tail: each input lies between
-the tail and its own device's drain, and each latch node between that drain
-and its own SR input.
+The comparator is drawn as two mirror images about an axis through its
+input quad, a cross-coupled quad of 4 um halves. Each device of the on side
+(XM3, XM5, XM7, XM9, XMNON, XMPON, one finger of XM0 and the SR half driven
+by set) faces its twin at the mirrored place, and twin nets run on tracks of
+the same height. The nets that reach the other half (INP and INM, xn and xp,
+on and op, q_b and q) swap heights at the axis, one on metal2 and its twin on
+metal4 over it. Each twin track also covers the mirror image of its twin's,
+so INP and INM, which leave at the left edge, end in equal stubs at the right
+edge. The strobe buffer stands beyond the left half and the output inverter
+beyond the right half. On the extracted core (make layout, signoff extract,
+capacitance only) on and op carry 13.44 and 13.46 fF of wiring, xn and xp
+9.87 and 9.94 fF, set and reset 6.32 fF each, and INTE and INTL couple to
+each comparator net within 0.07 fF of each other, twin for twin.
 
 ## Checks
 
