@@ -639,7 +639,7 @@ C {devices/lab_pin.sym} 540 1530 0 0 {name=l_MNCK_540_1530 sig_type=std_logic la
 C {devices/lab_pin.sym} 540 1500 0 0 {name=l_MNCK_540_1500 sig_type=std_logic lab=VSS}
 T {strobe buffer} 560 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 1400 0 0 {name=MPCD1
-L=0.15
+L=0.45
 W=1.3
 nf=1
 mult=1
@@ -656,9 +656,9 @@ C {devices/lab_pin.sym} 960 1370 0 0 {name=l_MPCD1_960_1370 sig_type=std_logic l
 C {devices/lab_pin.sym} 920 1400 0 0 {name=l_MPCD1_920_1400 sig_type=std_logic lab=clk_e}
 C {devices/lab_pin.sym} 960 1430 0 0 {name=l_MPCD1_960_1430 sig_type=std_logic lab=clk_i}
 C {devices/lab_pin.sym} 960 1400 0 0 {name=l_MPCD1_960_1400 sig_type=std_logic lab=VDD}
-T {strobe delay, tail turns on after the delayed late window closes} 980 1440 0 0 0.2 0.2 {}
+T {strobe delay, L 0.45: the tail turns on after the late window's closing step has settled on INTL in the drawn core} 980 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 1500 0 0 {name=MNCD1
-L=0.15
+L=0.45
 W=0.65
 nf=1
 mult=1
@@ -677,7 +677,7 @@ C {devices/lab_pin.sym} 960 1530 0 0 {name=l_MNCD1_960_1530 sig_type=std_logic l
 C {devices/lab_pin.sym} 960 1500 0 0 {name=l_MNCD1_960_1500 sig_type=std_logic lab=VSS}
 T {strobe delay} 980 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 1400 0 0 {name=MPCD2
-L=0.15
+L=0.45
 W=1.3
 nf=1
 mult=1
@@ -696,7 +696,7 @@ C {devices/lab_pin.sym} 1380 1430 0 0 {name=l_MPCD2_1380_1430 sig_type=std_logic
 C {devices/lab_pin.sym} 1380 1400 0 0 {name=l_MPCD2_1380_1400 sig_type=std_logic lab=VDD}
 T {strobe delay} 1400 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 1500 0 0 {name=MNCD2
-L=0.15
+L=0.45
 W=0.65
 nf=1
 mult=1

@@ -805,7 +805,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 100 2200 0 0 {name=MSF
 L=20
 W=0.9
 nf=1
-mult=2
+mult=1
 ad=0.261
 as=0.261
 pd=2.38
@@ -819,12 +819,12 @@ C {devices/lab_pin.sym} 120 2170 0 0 {name=l_MSF_120_2170 sig_type=std_logic lab
 C {devices/lab_pin.sym} 80 2200 0 0 {name=l_MSF_80_2200 sig_type=std_logic lab=VDAC}
 C {devices/lab_pin.sym} 120 2230 0 0 {name=l_MSF_120_2230 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 2200 0 0 {name=l_MSF_120_2200 sig_type=std_logic lab=VSS}
-T {fixed two-unit sink on the late side, centres the trim range on the systematic early-late difference at mid-scale} 140 2240 0 0 0.2 0.2 {}
+T {fixed one-unit sink on the early side, centres the trim range on the systematic early-late difference of the drawn core at mid-scale} 140 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2200 0 0 {name=MLF
 L=0.15
 W=0.42
 nf=1
-mult=2
+mult=1
 ad=0.1218
 as=0.1218
 pd=1.42
@@ -834,11 +834,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 2170 0 0 {name=l_MLF_540_2170 sig_type=std_logic lab=ml}
+C {devices/lab_pin.sym} 540 2170 0 0 {name=l_MLF_540_2170 sig_type=std_logic lab=me}
 C {devices/lab_pin.sym} 500 2200 0 0 {name=l_MLF_500_2200 sig_type=std_logic lab=VRST}
 C {devices/lab_pin.sym} 540 2230 0 0 {name=l_MLF_540_2230 sig_type=std_logic lab=kf}
 C {devices/lab_pin.sym} 540 2200 0 0 {name=l_MLF_540_2200 sig_type=std_logic lab=VSS}
-T {always steered late, gate at VRST like a set bit} 560 2240 0 0 0.2 0.2 {}
+T {always steered early, gate at VRST like a set bit} 560 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2500 0 0 {name=MNGL0
 W=0.42
 L=0.15

@@ -109,15 +109,16 @@ proc comparator::place {half row type w l u inner gate outer} {
     }
 }
 
-# Centre distance from the axis of slot k, 1.455 um a slot
+# Centre distance from the axis of slot k, 1.455 um a slot, on the 5 nm grid
+# for a fractional k
 proc comparator::slot {k} {
-    return [expr {3.8 + 1.455 * ($k - 1) + 0.57}]
+    return [expr {round((3.8 + 1.455 * ($k - 1) + 0.57) / 0.005) * 0.005}]
 }
 
 # An inverter, NMOS under PMOS in one slot
-proc comparator::inverter {half k nw pw input output} {
-    place $half n nfet_01v8 $nw 0.15 [slot $k] $output $input VSS
-    place $half p pfet_01v8 $pw 0.15 [slot $k] $output $input VDD
+proc comparator::inverter {half k nw pw input output {l 0.15}} {
+    place $half n nfet_01v8 $nw $l [slot $k] $output $input VSS
+    place $half p pfet_01v8 $pw $l [slot $k] $output $input VDD
 }
 
 # One half of the StrongARM and its SR latch, slots counted from the axis
@@ -193,7 +194,7 @@ proc comparator {} {
     erase *
     erase labels
 
-    set axis 23.8
+    set axis 25.0
     set width [expr {2 * $axis}]
 
     # HALVES
@@ -208,11 +209,18 @@ proc comparator {} {
 
     # STROBE BUFFER
     # Outside the left half, beyond the ends of the twin tracks
+    # A long-channel stage takes a quarter slot more on each side.
     set k 8
-    foreach {nw pw input output} {2 4 clk_b clk  0.65 1.3 clk_d clk_b  0.65 1.3 clk_i clk_d
-                                  0.65 1.3 clk_e clk_i  0.65 1.3 clk_h clk_e  0.65 1.3 STROBE clk_h} {
-        comparator::inverter L $k $nw $pw $input $output
-        incr k
+    set previous 0.15
+    foreach {nw pw l input output} {2 4 0.15 clk_b clk  0.65 1.3 0.15 clk_d clk_b
+                                    0.65 1.3 0.45 clk_i clk_d  0.65 1.3 0.45 clk_e clk_i
+                                    0.65 1.3 0.15 clk_h clk_e  0.65 1.3 0.15 STROBE clk_h} {
+        if {$k > 8 && max($l, $previous) > 0.15} {
+            set k [expr {$k + 0.25}]
+        }
+        comparator::inverter L $k $nw $pw $input $output $l
+        set k [expr {$k + 1}]
+        set previous $l
     }
 
     # TRACKS

@@ -514,6 +514,50 @@ proc search::spice_decode {code {frames 64}} {
         expected $expected cpu [expr {[cpu] - $start}]
 }
 
+# Delay from the late window's close at its pin to DOUT, at code, for the
+# 1 mV pulses of the pattern: bit 1 in frame 6 and bit 0 in frame 7, as the
+# decision deck reads them. A DOUT that never switches fails its measure.
+proc search::spice_decision {code} {
+    variable dir
+    variable options
+    variable tstep
+    variable pulse_step
+    set tmax [expr {min([scale $tstep], [scale $pulse_step])}]
+    set file [file join $dir decision.txt]
+    file delete $file
+
+    set commands {}
+    foreach {name value} [list code $code test_en 0 pulses 1 amp 1m vtest 0.0 level 0.0] {
+        lappend commands "alterparam $name=$value"
+    }
+    lappend commands reset
+    dict for {name value} $options {
+        lappend commands "option $name=$value"
+    }
+    lappend commands "save v(count_q) v(vdrive) v(dout) v(win_l) v(vdd)" \
+        "tran $tstep 82n 0 $tmax" \
+        "let half = v(vdd)\[0\] / 2" \
+        "meas tran late_rise when v(dout)=\$&half rise=1 from=66n" \
+        "meas tran late_close_6 when v(win_l)=\$&half fall=1 from=65n" \
+        "meas tran early_fall when v(dout)=\$&half fall=1 from=76n" \
+        "meas tran late_close_7 when v(win_l)=\$&half fall=1 from=75n" \
+        "let bit1 = (late_rise - late_close_6) * 1e9" \
+        "let bit0 = (early_fall - late_close_7) * 1e9" \
+        "echo \"bit1 \$&bit1\" > decision.txt" \
+        "echo \"bit0 \$&bit0\" >> decision.txt" \
+        "destroy all"
+    send $commands
+
+    set in [open $file]
+    set text [read $in]
+    close $in
+    if {![regexp -line {^bit1 (\S+)$} $text -> bit1] || ![regexp -line {^bit0 (\S+)$} $text -> bit0]
+        || ![string is double -strict $bit1] || ![string is double -strict $bit0]} {
+        error "unreadable decision file $file"
+    }
+    dict create delay_bit1 $bit1 delay_bit0 $bit0 delay [expr {max($bit1, $bit0)}]
+}
+
 # SPICE scale suffixes for the few that the steps use
 proc search::scale {value} {
     if {[regexp {^([-+0-9.eE]+)([fpnum]?)$} $value -> number suffix]} {

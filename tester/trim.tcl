@@ -3,7 +3,7 @@ source [file join $here corner.tcl]
 source [file join $here search.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh tester/trim.tcl ?-decode? ?-drift? ?-slice FILE? ?-netlist FILE? ?-dir DIR? ?-tstep T? ?CORNER ?SEED??"
+    puts stderr "usage: tclsh tester/trim.tcl ?-decode? ?-drift? ?-decision? ?-slice FILE? ?-netlist FILE? ?-dir DIR? ?-tstep T? ?CORNER ?SEED??"
     exit 2
 }
 
@@ -19,6 +19,7 @@ proc millivolts {value} {
 set root [file dirname $here]
 set decode 0
 set drift 0
+set decision 0
 set slice [file join $root spice whaslice.spice]
 set netlist ""
 set run_dir ""
@@ -28,6 +29,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     switch -- $arg {
         -decode { set decode 1 }
         -drift { set drift 1 }
+        -decision { set decision 1 }
         -slice { set slice [lindex $argv [incr i]] }
         -netlist { set netlist [lindex $argv [incr i]] }
         -dir { set run_dir [lindex $argv [incr i]] }
@@ -93,7 +95,14 @@ file delete [file join $run_dir steps.log]
 set status [catch {
     search::write_deck $deck $header $netlist $slice $cells $fixture $vdd
     search::open_session $run_dir $deck
-    set result [search::trim search::spice_measure]
+    if {$decision} {
+        # The decision is timed on a part trimmed where it runs, to the SAR's
+        # code, as the tester trims every part before it ships.
+        set code_sar [search::sar search::spice_measure]
+        set decided [search::spice_decision $code_sar]
+    } else {
+        set result [search::trim search::spice_measure]
+    }
     if {$decode} {
         set decoded [search::spice_decode [dict get $result code]]
     }
@@ -128,6 +137,19 @@ close $out
 if {$status} {
     puts stderr "trim search failed at $corner, seed $seed: $message"
     exit 1
+}
+
+# DECISION
+if {$decision} {
+    figure code $code_sar
+    dict with decided {
+        figure delay_bit1_ns [format %.4f $delay_bit1]
+        figure delay_bit0_ns [format %.4f $delay_bit0]
+        figure delay_ns [format %.4f $delay]
+    }
+    figure steps [llength $search::steps]
+    figure cpu_s [format %.1f $cpu_total]
+    exit 0
 }
 
 # A trip point outside every bracket was never measured, so no figure stands
