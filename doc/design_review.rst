@@ -268,6 +268,71 @@ Nothing was fatal.
      - VRST follows the supply ramp, and once lags it by 1 us.
      - ``startup`` (rows bias_startup and startup_vrst_late).
 
+Review of the drawn core
+------------------------
+
+With the core drawn and extracted (capacitance only), every bench of the slice
+was run again on it and the extracted netlist was read net by net. Figures
+marked extracted come from ``signoff sim`` runs on the extracted core during
+that work, or from the sign-off run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Case
+     - Finding
+     - Severity
+     - Fix
+     - Covered by, and where it stands
+   * - L1
+     - Clock columns and the reset gate lines coupled unequally to INTE and
+       INTL: 13.2 mV of zero-input difference at tt (extracted).
+     - fatal
+     - VSS shields around the integrator columns and between clock columns,
+       integrators in a band of VRST shields in the window switch cell, both
+       capacitor pins on the left.
+     - ``integrator``, row zero_input_offset; doc/failures
+       layout-core-channel-coupling.md and winsw-layout-tracks.md.
+   * - L2
+     - The comparator's latch nodes carried 16.5 and 18.4 fF, and DOUT stuck
+       at 1 at ss_cold.
+     - fatal
+     - Comparator drawn as two mirror images about its input quad.
+     - ``decision`` and ``decode_typical``; doc/failures
+       layout-comparator-latch-balance.md.
+   * - L3
+     - The window gates lag their pins by 0.5 to 0.7 ns on the extracted
+       core, so the comparator evaluated during the late window's closing
+       step at tt (14 decode errors at code 32).
+     - fatal
+     - Two strobe delay stages of the comparator at L 0.45 um. Leaving two
+       window delay inverters out is the next step and needs its own review.
+     - ``decode_typical`` at tt, ``decision`` at ss_cold; window lag through
+       make inner-probes; doc/failures core-extracted-window-timing.md.
+   * - L4
+     - The untrimmed difference at ss_cold moves by 1.1 mV at the
+       integrators between -40 and 85 C, more than a 1 mV pulse gives there.
+     - serious
+     - The decision is timed on a part trimmed where it runs, as the tester
+       trims every part; the fixed sink is one unit on the early side.
+     - ``decision`` (tester/trim.tcl -decision) at ss_cold, -40 and 85 C;
+       doc/failures decision-untrimmed-temperature.md.
+   * - L5
+     - O carries 33 fF of wiring against the plan's 20 fF in all, and each
+       integrator about 53 fF, so the integrator gain falls from 2.8 to 1.9
+       at tt.
+     - serious
+     - Transconductor upside down beside the switches; no further change.
+     - ``integrator`` gains, ``noise`` (stretch), signoff/pending.
+   * - L6
+     - signoff maps inner-net probes onto the extracted core only where a
+       deck instantiates the core, not through whaslice.
+     - tool
+     - make inner-probes runs window_edges and testmux_timing with the flat
+       names.
+     - signoff/pending rows starting with 'tool:'.
+
 Changes reviewed and rejected
 -----------------------------
 

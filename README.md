@@ -10,7 +10,9 @@ the windows. A StrongARM comparator picks the larger charge and an SR latch
 holds the bit. A 6-bit current DAC at the integrator nodes trims the offset,
 and its reference tracks the transconductor's gm so that the trim step holds
 over temperature. A test mux lets a production tester put a DC level on the
-early window and read the decisions.
+early window and read the decisions. The core (transconductor, window
+switches, capacitor array and comparator) is drawn in Magic, and every bench
+of the slice runs on its extracted netlist.
 
 ```
  VDET ─┐
@@ -92,15 +94,21 @@ Other targets:
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges that the sign-off corners do not hold; writes doc/crossings.md |
 | `make ramps` | the start-up bench at every corner after 10 ns and 100 us supply ramps; writes doc/ramps.md |
 | `make bench DECK=benches/NAME.sp CORNER=tt` | one bench at one corner, outside sign-off |
+| `tclsh tester/trim.tcl -decision ss_cold 0` | the tester's SAR at a corner, then the pattern at the code found, with the decision time after the late window closes |
+| `make layout` | draws the core in Magic (build/layout/whaslice_core.gds) |
+| `make ext` | draws the core and extracts it, capacitance only, with `signoff extract` (build/extracted/whaslice_core.spice) |
+| `make inner-probes` | window_edges and testmux_timing on the extracted core with flat inner-net names, at tt and ss_cold |
+| `make layout-plot` | draws doc/layout.png from the GDS with KLayout's Python |
 | `make test` | the tcltest suite alone |
 | `tclsh model/noise.tcl tt` | the noise estimate alone |
 
 ## Tools
 
-The project needs ngspice, xschem, tclsh with tcllib and tcltest, GNU make,
-and the SKY130 kit under `PDK_ROOT` (sky130A). Every package that the
+The project needs ngspice, xschem, Magic, tclsh with tcllib and tcltest, GNU
+make, and the SKY130 kit under `PDK_ROOT` (sky130A). Every package that the
 specification names is served here, so none is replaced. The frame plot in
-doc/ is drawn with Python's matplotlib, which only that plot needs. Sign-off is the `signoff` command,
+doc/ is drawn with Python's matplotlib, and the layout picture with KLayout's
+Python module, which only those plots need. Sign-off is the `signoff` command,
 which the project does not contain. `signoff run signoff/whaslice.toml` runs
 every bench at the corners and mismatch samples of the locked limits and
 judges each figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
@@ -116,7 +124,7 @@ prints.
 | benches/ | ngspice decks, one per bench, and the tester fixture |
 | tester/ | the tester's search in Tcl, corner headers |
 | model/ | noise estimate (the real-number model is not built yet) |
-| layout/ | Magic Tcl scripts of the drawn blocks (capacitor array and comparator so far) |
+| layout/ | Magic Tcl scripts of the drawn core: one a block, the top cell, shared painting procedures, the layout picture |
 | signoff/ | sign-off configurations of the slice and of the drawn core, copies of the locked limits, pending list |
 | doc/ | datasheet, design review, layout note, crossings and ramps records, failure notes |
 | tests/ | tcltest suite, cases and planted faults |

@@ -36,9 +36,10 @@ translated title), chapter I, section I.5.
 
 A frame starts with WIN_E. The window switches open four gate delays after
 their pins, so that the windows line up with the lag of the detector path and
-the transconductor, and the comparator's strobe is delayed by the same amount
-plus two stages, so that it evaluates only after the late window switch is
-off. The dump switch conducts whenever neither window switch does. The DAC
+the transconductor, and the comparator's strobe is delayed by six stages, two
+of them long-channel, so that it evaluates only after the late window switch
+is off and its closing step has settled. On the extracted core the window
+gates lag their pins by 0.5 ns at tt and 0.7 ns at ss_cold. The dump switch conducts whenever neither window switch does. The DAC
 sinks (2k - 61) Iu more from the late integrator than from the early one at
 code k, from the release of RST to the strobe, and steers its current to VRST
 while RST is high. Its steering switches have their gates swung between VSS
@@ -141,8 +142,11 @@ The figures in this list come from single bench runs on the schematic, each name
 - Each window gate inverter has a strong pull-up and a weak pull-down, so a
   window closes fast and opens about 60 ps later, which leaves room for the
   dump in the 100 ps gap.
-- The comparator's strobe passes six inverters, so that the tail turns on
-  after the delayed late window has closed.
+- The comparator's strobe passes six inverters, two of them at L 0.45 um, so
+  that the tail turns on after the delayed late window has closed and its
+  closing step has settled. With all six at 0.15 um the extracted core's
+  comparator evaluated while INTL still took that step, and decode_typical
+  made 14 errors at tt.
 - The SR latch of the comparator is built from NOR gates behind an inverter on
   each StrongARM output, because a NAND latch on the StrongARM outputs loaded
   them unequally and acted as 1.6 mV of hysteresis.
@@ -155,8 +159,7 @@ The figures in this list come from single bench runs on the schematic, each name
   spread is 3%. The Vgs/R mirror is L 4 um, so that its mismatch moves the
   unit current by about 2% rather than 7%.
 - The DAC's steering switches are cascodes with their gates at VRST, its pass
-  devices are 4 um, and a fixed two-unit sink on the late side centres the
-  range. The code-63 current therefore needs VRST as well as the bias, and the
+  devices are 4 um, and a fixed sink centres the range. The code-63 current therefore needs VRST as well as the bias, and the
   start-up bench ramps VRST with the supply and once 1 us behind it. With the gates at
   VDD the sink nodes followed the late integrator by an amount set by VDD,
   which made the zero-input difference move by 0.6 mV from 1.8 to 1.9 V.
@@ -167,9 +170,9 @@ The figures in this list come from single bench runs on the schematic, each name
   0.05 mV at ss_cold and ff_hot.
 - The dump PMOS is a standard-Vt device of 8 um at 0.15 um rather than the
   LVT window device. It settles O within the dump gap, so the zero-input
-  difference no longer follows the gap length, and the DAC's fixed sink moved
-  from the early to the late side to take back the change in the systematic
-  difference.
+  difference no longer follows the gap length on the schematic. The DAC's
+  fixed sink is one unit on the early side, which centres the systematic
+  difference of the extracted core at tt.
 - The comparator's input pair is 8 um (two 4 um fingers). A wider pair lowers
   its noise further but, at ss_cold and -40 C, couples the strobe into both
   integrators enough to turn a 1 mV decision.
@@ -184,7 +187,25 @@ The figures in this list come from single bench runs on the schematic, each name
   and its neighbour reach 0.6 mV in tester units, the largest LSB over the
   corners, so that an ss_cold part needs no bracket move.
 - The tester fixture deskews each channel, as a tester does, so that the pins
-  carry the frame times at typical.
+  carry the frame times at typical with the extracted core's pin loads
+  (bench deskew).
+- The decision time is measured on a part trimmed at the corner and
+  temperature where it runs, with the tester's SAR, as every part is trimmed
+  before it ships. At code 32 the extracted core's difference at ss_cold
+  moves by 1.1 mV at the integrators between -40 and 85 C, more than a 1 mV
+  pulse gives there.
+
+## Layout
+
+![Drawn core](layout.png)
+
+The core is 77.4 x 115.8 um, drawn by the Magic scripts in layout/ (doc/layout.md
+has the floorplan and the blocks): comparator at the bottom, capacitor array,
+window switches, and the transconductor upside down at the top, with every
+signal in a channel on the left and the supplies in two straps on the right.
+Each integrator carries about 53 fF of wiring and O about 33 fF on the
+extracted core, so the integrator gain of a 1 mV level is 1.9 at tt against
+2.8 on the schematic.
 
 ## Open items
 

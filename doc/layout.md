@@ -17,11 +17,11 @@ The blocks are stacked with their left edges on one line, 2.4 um apart:
 the comparator at the bottom, then the capacitor array, the window switches
 and the transconductor. The transconductor is upside down, so that its
 output and its VDD rail face the window switches and O stays short. The core
-is 94.0 x 115.8 um.
+is 77.4 x 115.8 um.
 
 | Cell | Script | Size | Placed at |
 |---|---|---|---|
-| comparator | layout/comparator.tcl, `comparator` | 47.6 x 18.4 um | (21.2, 0) |
+| comparator | layout/comparator.tcl, `comparator` | 50.0 x 18.4 um | (21.2, 0) |
 | caps | layout/caps.tcl, `caps::draw` | 19.56 x 19.46 um | (21.2, 20.8) |
 | winsw | layout/winsw.tcl, `winsw` | 47.15 x 13.59 um | (21.2, 42.66) |
 | ota | layout/ota.tcl, `ota` | 37.0 x 56.8 um | (21.2, 58.16), mirrored |
@@ -67,7 +67,8 @@ the same height. The nets that reach the other half (INP and INM, xn and xp,
 on and op, q_b and q) swap heights at the axis, one on metal2 and its twin on
 metal4 over it. Each twin track also covers the mirror image of its twin's,
 so INP and INM, which leave at the left edge, end in equal stubs at the right
-edge. The strobe buffer stands beyond the left half and the output inverter
+edge. The strobe buffer stands beyond the left half, its two long-channel
+delay stages (L 0.45 um) in wider slots, and the output inverter
 beyond the right half. On the extracted core (make layout, signoff extract,
 capacitance only) on and op carry 13.44 and 13.46 fF of wiring, xn and xp
 9.87 and 9.94 fF, set and reset 6.32 fF each, and INTE and INTL couple to
@@ -100,6 +101,9 @@ The analog configuration expects it to fail lvs.
   set it to the cell's outline after the last capacitor.
 - `findlabel` leaves the box where it was when a label is missing, so the
   top script parks the box off the cell first and stops on a missing pin.
+- Magic keeps a device placed off the 5 nm grid whole in its .mag, but the
+  GDS it writes splits its wiring, so a fractional slot in the comparator
+  script rounds each device centre to the grid.
 - A lone MIM unit extracts about 4.8 fF from its top plate's metal4 to its
   bottom plate, which the kit's MIM model, with its own perimeter term, may
   already hold. It adds about 10 fF to each integrator, alike on both.
