@@ -307,7 +307,7 @@ that work, or from the sign-off run that the README names.
        step at tt (14 decode errors at code 32).
      - fatal
      - Two strobe delay stages of the comparator at L 0.45 um. Leaving two
-       window delay inverters out is the next step and needs its own review.
+       window delay inverters out was reviewed and not landed (below).
      - ``decode_typical`` at tt, ``decision`` at ss_cold; window lag through
        make inner-probes; doc/failures core-extracted-window-timing.md.
    * - L4
@@ -372,3 +372,44 @@ reviewer found it fatal before any design work was kept:
        to about 1.
      - serious
      - No fixed capacitor tracks; stability would need its own bench.
+
+Leaving two of the four window delay inverters out on the extracted core, to
+bring the window gates closer to their pins, went to a fresh reviewer, who
+simulated it on copies of the extracted core and found nothing fatal but
+three serious cases, so it was not landed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 10 40
+
+   * - Case
+     - Failing case
+     - Severity
+     - Consequence
+   * - W1
+     - The test mux's changeover to VREP would fall only 9 to 60 ps after
+       the early window switch turns off, set by two independent delay
+       chains, with no row guarding the order.
+     - serious
+     - mode_difference reached 0.075 mV at ff_hot with the wiring of the
+       removed stages kept; the mux select would have to come from the
+       window gate.
+   * - W2
+     - The late window would open 120 to 160 ps closer to the changeover,
+       and the six-seed mode difference would grow to -0.110 to +0.295 mV.
+     - serious
+     - One seed would leave offset_after_trim above 0.2 mV.
+   * - W3
+     - The earlier late window takes more of the transconductor's slow
+       tail: window gain match 5.5% at tt and 10.8% at ss_cold, bit-0 share
+       92.8% at ss_cold.
+     - serious
+     - The two rows it was meant to help get worse.
+   * - W4 to W6
+     - The test-path gain falls to 0.55 at ss_cold; the proposal's own
+       figures mixed corners; window_edges reads the late dump release from
+       the wrong edge at ss_cold.
+     - minor
+     - The window_edges timing of that edge is listed with the tool items
+       of the bench.
+

@@ -61,3 +61,36 @@ proc draw::device {type x y params} {
     move n [format %.3fum $y]
     select clear
 }
+
+# One finger of a block that is drawn 100 um off the origin, through the
+# block's own rect and terminal procedures, which take block coordinates.
+# The diffusion spans bottom to top, oy is the generator's centre and gy the
+# height of the gate jog, whose column lies 0.44 um outside the diffusion
+# column on the side given. Rail terminals run to VSS at 1.2 um or to VDD at
+# vdd_rail.
+proc draw::finger {block type w l x bottom top oy gy contacts side left gate right vdd_rail} {
+    device $type [expr {$x + 100}] [expr {$oy + 100}] \
+        [concat [list w $w l $l nf 1 guard 0] $contacts]
+
+    set xl [expr {$x - $l / 2.0 - 0.145}]
+    set xr [expr {$x + $l / 2.0 + 0.145}]
+    set ym [expr {($bottom + $top) / 2.0}]
+
+    # gate jog to its own column
+    if {$side eq "left"} {
+        set xg [expr {$xl - 0.44}]
+        ${block}::rect metal1 [expr {$xg - 0.13}] [expr {$gy - 0.115}] $x [expr {$gy + 0.115}]
+    } else {
+        set xg [expr {$xr + 0.44}]
+        ${block}::rect metal1 $x [expr {$gy - 0.115}] [expr {$xg + 0.13}] [expr {$gy + 0.115}]
+    }
+    ${block}::terminal $gate $xg $gy
+
+    foreach net [list $left $right] column [list $xl $xr] {
+        switch $net {
+            VSS {${block}::rect metal1 [expr {$column - 0.115}] 1.2 [expr {$column + 0.115}] $bottom}
+            VDD {${block}::rect metal1 [expr {$column - 0.115}] $top [expr {$column + 0.115}] $vdd_rail}
+            default {${block}::terminal $net $column $ym}
+        }
+    }
+}

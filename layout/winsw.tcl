@@ -37,30 +37,8 @@ proc winsw::device {row type w l x left gate right side} {
         set gy [expr {$bottom - 0.32}]
         set contacts {topc 0 botc 1}
     }
-    draw::device $type [expr {$x + 100}] [expr {$oy + 100}] \
-        [concat [list w $w l $l nf 1 guard 0] $contacts]
-
-    set xl [expr {$x - $l / 2.0 - 0.145}]
-    set xr [expr {$x + $l / 2.0 + 0.145}]
-    set ym [expr {($bottom + $top) / 2.0}]
-
-    # gate jog to its own column
-    if {$side eq "left"} {
-        set xg [expr {$xl - 0.44}]
-        rect metal1 [expr {$xg - 0.13}] [expr {$gy - 0.115}] $x [expr {$gy + 0.115}]
-    } else {
-        set xg [expr {$xr + 0.44}]
-        rect metal1 $x [expr {$gy - 0.115}] [expr {$xg + 0.13}] [expr {$gy + 0.115}]
-    }
-    terminal $gate $xg $gy
-
-    foreach net [list $left $right] column [list $xl $xr] {
-        switch $net {
-            VSS {rect metal1 [expr {$column - 0.115}] 1.2 [expr {$column + 0.115}] $bottom}
-            VDD {rect metal1 [expr {$column - 0.115}] $top [expr {$column + 0.115}] 11.7}
-            default {terminal $net $column $ym}
-        }
-    }
+    draw::finger winsw $type $w $l $x $bottom $top $oy $gy $contacts $side \
+        $left $gate $right 11.7
 }
 
 # Positions are given in early-half coordinates; half L mirrors them about

@@ -6,7 +6,27 @@ frame, the 8 decisions that the counter takes at the WIN_E rises, and the
 WIN_E rise that samples the last of them. The models load once, and a reset
 costs about 0.13 s.
 
-## Measured
+## Measured on the extracted core
+
+The figures come from `make check` on commit d3ee761 (2026-12-21, the core drawn and extracted, capacitance only, eight
+cores shared by all benches). The configuration of the slice took 1284 s of
+wall time and 6557 s of user CPU.
+
+| Run | Corner | Steps | CPU a step | CPU in all |
+|---|---|---|---|---|
+| trim, six seeds | tt | 14 to 25 | 17 to 21 s | 268 to 492 s |
+| decode_trimmed, search and 64 frames | tt | 16 | | 464 s |
+| decode_trimmed, search and 64 frames | ss_cold | 17 | | 473 s |
+| decode_trimmed, search and 64 frames | ff_hot | 16 | | 447 s |
+| trim_drift, search and four re-measured trips | tt | 30 | 21 s | 621 s |
+| decision, SAR and the pattern | ss_cold, -40 and 85 C | 6 | | 136 to 152 s |
+
+A step costs about a third more on the extracted core than on the schematic,
+but most bisections now end early: near its trip point the comparator
+alternates its decisions from frame to frame, and a count of exactly 4 ends a
+bisection (signoff/pending, comparator_memory).
+
+## Measured on the schematic
 
 The figures come from the clean-clone run of `.ci/run` on commit 87d105c
 (2026-12-21, schematic, eight cores shared by all benches). The machine ran
