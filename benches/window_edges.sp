@@ -22,7 +22,7 @@ meas tran late_open when v(xslice.xcore.xsw.p_l)=$&half fall=1 from=13.9n
 meas tran late_close when v(xslice.xcore.xsw.p_l)=$&half rise=1 from=13.9n
 meas tran dump_off_early when v(xslice.xcore.xsw.p_d)=$&half rise=1 from=13.9n
 meas tran dump_on_gap when v(xslice.xcore.xsw.p_d)=$&half fall=1 from=14.6n
-meas tran dump_off_late when v(xslice.xcore.xsw.p_d)=$&half rise=1 from=14.6n
+meas tran dump_off_late when v(xslice.xcore.xsw.p_d)=$&half rise=1 from=$&dump_on_gap
 
 * O AGAINST VRST AT EACH OPENING
 meas tran o_early find v(xslice.xcore.o) at=early_open

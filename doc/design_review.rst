@@ -410,6 +410,6 @@ three serious cases, so it was not landed:
        figures mixed corners; window_edges reads the late dump release from
        the wrong edge at ss_cold.
      - minor
-     - The window_edges timing of that edge is listed with the tool items
-       of the bench.
+     - window_edges now times the late dump release from the dump's turn-on
+       in the gap (207 ps of overlap at ss_cold, make inner-probes).
 
