@@ -95,14 +95,25 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test:
 	tclsh tests/all.tcl
 
+# The configurations run side by side, because the drawn core's runs fit
+# into the cores that the slice's last long searches leave idle.
 check: cells layout
 	$(MAKE) -s test
+	@mkdir -p build/check
 	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    { signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
+	done; wait
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	    cat build/check/$$name.log; \
+	    test "$$(cat build/check/$$name.status)" = 0 || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 # TESTER'S TRIM SEARCH
 # make trim CORNER=tt SEED=3, with DECODE=1 to follow it with the pattern

@@ -25,7 +25,8 @@ names.
      - NMOS cascodes on the pair and a wide-swing cascoded mirror, a 100 ps
        dump gap that returns O to VRST. The mirror is sized for speed, with a
        gain of about 220. The window switches lag their pins by four gates,
-       and a fixed two-unit late sink centres the trim range.
+       and a fixed sink, one unit on the early side on the drawn core,
+       centres the trim range.
      - ``integrator`` bench: zero-input difference at code 32 at every corner
        and at 1.7 and 1.9 V (row zero_input_offset at tt, row
        zero_input_offset_supply printed), early against late gain (row
@@ -156,7 +157,7 @@ the schematic, in the bench named beside them.
        nodes followed the late integrator by an amount set by VDD. The
        steering gates now swing to VRST, so each switch is a cascode, the
        pass devices are 4 um, and a three-unit fixed sink on the early side
-       centres the range. The late window's opening pull-down is 0.60 um so
+       centres the range (one unit since the core was drawn). The late window's opening pull-down is 0.60 um so
        both windows are equally long. Integrator dummies and a dummy edge
        before the early window were tried and dropped (doc/failures).
      - ``window_edges`` prints O at both openings and the window lengths;
