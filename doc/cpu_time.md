@@ -49,13 +49,14 @@ one, and a trip beyond its bracket costs a further bisection.
 
 ## Against the budget
 
-A search must stay under 6 minutes of one core. At 14 to 23 s a step, 31
-steps take 7 to 12 minutes, so the budget is missed. The
-settling frame of each step stays (see the failure note on it), and the
-brackets of the SAR code and its neighbour reach the largest LSB of the
-corners, so that an ss_cold part pays no bracket move. The search has not
-been timed on an extracted core, which is not drawn yet.
+A search must stay under 6 minutes of one core. On the extracted core a full
+31-step search at 17 to 21 s a step takes 9 to 11 minutes, so the budget is
+missed; the searches of the sign-off run stay within it only where counts of
+4 end bisections early. The settling frame of each step stays (see the
+failure note on it), and the brackets of the SAR code and its neighbour reach
+the largest LSB of the corners, so that an ss_cold part pays no bracket move.
 
-The clean-clone run took 1829 s of wall time and 9389 s of user CPU on eight
-cores; the trim_drift bench is its longest path. On two cores the same CPU
-time needs about 79 minutes.
+Sign-off starts the benches in the order of their rows, so the drift search,
+the longest single run, has its row first among the project's own rows, and
+`make check` runs the two configurations side by side. The clean-clone runs
+that the README names give the wall and CPU time of the whole check.

@@ -57,19 +57,19 @@ its channel charge with a held input.
 
 ## Characteristics
 
-Every figure below comes from the schematic (the core is not drawn yet), in the clean-clone run of `.ci/run` of 2026-12-21 on commit 87d105c, which ran `signoff run` on signoff/whaslice.toml and signoff/whaslice_core.toml at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 85 C) and, where a row says so, on six mismatch seeds at tt, at other supplies or temperatures, or with the late window 20 ps early. Both configurations ended SIGNOFF OPEN: every row that is missed or not built stands in signoff/pending with its reason. Only a last line of SIGNOFF PASS is signed off.
+Every figure below comes from the clean-clone run of `.ci/run` of 2026-12-21 on commit 997191e, which ran `signoff run` on signoff/whaslice.toml and signoff/whaslice_core.toml at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 85 C) and, where a row says so, on six mismatch seeds at tt or at other supplies or temperatures. The slice's benches ran on the extracted core (transconductor, window switches, capacitor array and comparator, drawn in Magic and extracted with capacitance only) with the bias, the trim DAC and the test mux on their schematics; the table's status column calls that the schematic, because those three blocks have no layout yet. The block benches switch_ron and ota_dc, and the noise estimate's transconductor and comparator terms, run the blocks' schematics. Both configurations ended SIGNOFF OPEN: every row that is missed or not built stands in signoff/pending with its reason. Only a last line of SIGNOFF PASS is signed off. The run took 1694 s of wall time and 9521 s of user CPU on eight cores, about 79 minutes on two.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Bit errors, 64-frame pattern at 1 mV pulses, trim code at mid-scale | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors, 64-frame pattern at 1 mV pulses, trimmed at each corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Input-referred offset after trim, magnitude | at most 0.2 | 0.1763 | mV | tt sample 4 | 0.0402 | 0.1763 | met on the schematic |
-| Input-referred offset before trim (mid-scale code), magnitude | no limit | 0.4731 | mV | tt sample 1 | 0.4242 | 2.5361 | measured on the schematic (stretch) |
-| Trim range input-referred, the smaller half-span about mid-scale | at least 8 | 8.5158 | mV | tt | 8.5158 | 8.789 | met on the schematic |
-| Decision valid after the late window closes, 1 mV pulse | at most 2.5 | 0.96457 | ns | ss_cold temp=-40 | 0.9397 | 0.96457 | met on the schematic |
-| Average power at 100 Mframe/s, test mode off | at most 0.5 | 0.39836 | mW | tt | 0.39836 | 0.39836 | met on the schematic |
-| Bias settled to 5% after the supply ramp | at most 2 | 1.0002 | us | ss_cold | 0.78797 | 1.0002 | met on the schematic |
-| Input-referred noise of the window difference, estimated from .noise | at most 300 | 317.8 | uV | ff_hot | 227.2 | 317.8 | missed on the schematic (stretch) |
+| Input-referred offset after trim, magnitude | at most 0.2 | 0.1708 | mV | tt sample 5 | 0.0569 | 0.1708 | met on the schematic |
+| Input-referred offset before trim (mid-scale code), magnitude | no limit | 2 | mV | tt sample 1 | 0.28 | 9.515 | measured on the schematic (stretch) |
+| Trim range input-referred, the smaller half-span about mid-scale | at least 8 | 9.1618 | mV | tt | 9.1618 | 10.691 | met on the schematic |
+| Decision valid after the late window closes, 1 mV pulse | at most 2.5 | 2.355 | ns | ss_cold temp=-40 | 2.1787 | 2.355 | met on the schematic |
+| Average power at 100 Mframe/s, test mode off | at most 0.5 | 0.48738 | mW | tt | 0.48738 | 0.48738 | met on the schematic |
+| Bias settled to 5% after the supply ramp | at most 2 | 1.0002 | us | ss_cold | 0.7774 | 1.0002 | met on the schematic |
+| Input-referred noise of the window difference, estimated from .noise | at most 300 | 358 | uV | ff_hot | 253.4 | 358 | missed on the schematic (stretch) |
 | Model bit error rate at 2.5 mV pulses, estimated noise and 0.2 mV offset | at most 0.001 |  |  |  |  |  | not measured (stretch) |
 | Model against transistors, untrimmed trip point, model noise off | at most 0.1 |  | mV |  |  |  | not measured |
 | Counter bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -77,35 +77,36 @@ Every figure below comes from the schematic (the core is not drawn yet), in the 
 | Counter setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Counter hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Counter violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Input-referred zero-input integrator difference at code 32, no mismatch | at most 0.2 | 0.024705 | mV | tt | 0.024705 | 0.024705 | met on the schematic |
-| Zero-input difference at code 32 at 1.7 and 1.9 V, no mismatch | at most 0.2 | 0.057441 | mV | tt vdd=1.9 | 0.037095 | 0.057441 | met on the schematic |
-| Zero-input difference at code 32 at the supply ends, printed at every corner | no limit | 0.037095 | mV | tt vdd=1.7 | 0.037095 | 0.16877 | measured on the schematic (stretch) |
-| Gain of a 1 mV level in the early window against the late window | at most 2 | 1.3009 | % | ss_cold | 0.26571 | 1.3009 | met on the schematic |
-| Test-mode against normal-mode zero-input difference at code 32, input-referred | at most 0.05 | 0.048982 | mV | ss_cold | 0.0019004 | 0.048982 | met on the schematic |
-| Largest window, dump or reset switch resistance at 1.2 V | at most 1000 | 845.99 | ohm | ss_cold | 845.99 | 845.99 | met on the schematic |
-| Share of a bit-0 pulse that ends on the early capacitor | at least 95 | 98.852 | % | ss_cold | 98.852 | 98.852 | met on the schematic |
-| Time constant of the VDET path into the transconductor input | at most 30 | 73.99 | ps | ss_cold | 73.99 | 73.99 | missed on the schematic |
+| Offset trimmed at typical, re-measured at 1.7 and 1.9 V and at -40 and 85 C, largest magnitude | no limit | 0.545 | mV | tt | 0.2675 | 1.245 | measured on the schematic (stretch) |
+| Input-referred zero-input integrator difference at code 32, no mismatch | at most 0.2 | 0.025641 | mV | tt | 0.025641 | 0.025641 | met on the schematic |
+| Zero-input difference at code 32 at 1.7 and 1.9 V, no mismatch | at most 0.2 | 0.15329 | mV | tt vdd=1.9 | 0.10148 | 0.15329 | met on the schematic |
+| Zero-input difference at code 32 at the supply ends, printed at every corner | no limit | 0.10148 | mV | tt vdd=1.7 | 0.10148 | 1.5468 | measured on the schematic (stretch) |
+| Gain of a 1 mV level in the early window against the late window | at most 2 | 9.9777 | % | ss_cold | 2.5116 | 9.9777 | missed on the schematic |
+| Test-mode against normal-mode zero-input difference at code 32, input-referred | at most 0.05 | 0.14502 | mV | ff_hot | 0.094044 | 0.14502 | missed on the schematic |
+| Largest window, dump or reset switch resistance at 1.2 V | at most 1000 | 2145.2 | ohm | ss_cold | 2145.2 | 2145.2 | missed on the schematic |
+| Share of a bit-0 pulse that ends on the early capacitor | at least 95 | 93.839 | % | ss_cold | 93.839 | 93.839 | missed on the schematic |
+| Time constant of the VDET path into the transconductor input | at most 30 |  | ps |  |  |  | not measured |
 | Headroom of the transconductor's mirror input node | at least 0 | 0.29648 | V | ss_cold | 0.29648 | 0.5109 | met on the schematic |
 | DAC step from code 31 to 32 in LSB, six mismatch seeds | no limit | 1.1031 |  | tt sample 1 | 0.71567 | 1.348 | measured on the schematic (stretch) |
-| Trim LSB input-referred, a level on VDET in normal mode | no limit | 0.27443 | mV | tt | 0.27443 | 0.28351 | measured on the schematic (stretch) |
-| Trim range in tester units, the smaller half-span about mid-scale | no limit | 11.879 | mV | tt | 10.962 | 14.311 | measured on the schematic (stretch) |
-| Offset trimmed at typical, re-measured at 1.7 and 1.9 V and at -40 and 85 C, largest magnitude | no limit | 0.1375 | mV | tt | 0.1375 | 0.1375 | measured on the schematic (stretch) |
-| Transconductor output at the late window's opening less at the early one's, against VRST | no limit | -5.569 | mV | tt | -11.543 | -5.505 | measured on the schematic (stretch) |
-| Late window length less the early window length | no limit | -1.56 | ps | tt | -2.81 | 4.56 | measured on the schematic (stretch) |
-| Test-path gain, a VTEST level in test mode against the same level on VDET in normal mode | no limit | 0.71998 |  | tt | 0.62638 | 0.79585 | measured on the schematic (stretch) |
-| Test-mode against normal-mode zero-input difference at code 32, input-referred, six mismatch seeds | no limit | 0.09807 | mV | tt sample 1 | 0.029197 | 0.34254 | measured on the schematic (stretch) |
-| Weight of a charge on the transconductor input in the middle of the dump gap, against the late window | no limit | 0.57441 |  | tt | 0.19234 | 0.7807 | measured on the schematic (stretch) |
-| Time constant of the transconductor input from the test pin | no limit | 180.34 | ps | tt | 150.35 | 199.49 | measured on the schematic (stretch) |
-| Time constant of the transconductor input from the replica pin | no limit | 124.41 | ps | tt | 104.22 | 137.49 | measured on the schematic (stretch) |
-| Zero-input difference at code 32 with the late window 20 ps early at its pin, a gap of 80 ps | no limit | 0.12966 | mV | tt win_l_rise=87p | 0.024577 | 0.86541 | measured on the schematic (stretch) |
-| Trim range input-referred, the smaller half-span about mid-scale, six mismatch seeds | no limit | 8.7748 | mV | tt sample 1 | 8.0754 | 8.9719 | measured on the schematic (stretch) |
-| Bias and code-63 DAC current settled to 5%, VRST 1 us behind the supply ramp | no limit | 0.54029 | us | tt | 0.54029 | 1.0002 | measured on the schematic (stretch) |
+| Trim LSB input-referred, a level on VDET in normal mode | no limit | 0.29553 | mV | tt | 0.29514 | 0.34534 | measured on the schematic (stretch) |
+| Trim range in tester units, the smaller half-span about mid-scale | no limit | 12.092 | mV | tt | 12.092 | 12.092 | measured on the schematic (stretch) |
+| Transconductor output at the late window's opening less at the early one's, against VRST | no limit |  | mV |  |  |  | not measured (stretch) |
+| Late window length less the early window length | no limit |  | ps |  |  |  | not measured (stretch) |
+| Test-path gain, a VTEST level in test mode against the same level on VDET in normal mode | no limit | 0.7615 |  | tt | 0.74747 | 0.82183 | measured on the schematic (stretch) |
+| Test-mode against normal-mode zero-input difference at code 32, input-referred, six mismatch seeds | no limit | 0.22474 | mV | tt sample 1 | 0.047533 | 0.22474 | measured on the schematic (stretch) |
+| Weight of a charge on the transconductor input in the middle of the dump gap, against the late window | no limit | 0.021382 |  | tt | -0.59192 | 0.31183 | measured on the schematic (stretch) |
+| Time constant of the transconductor input from the test pin | no limit |  | ps |  |  |  | not measured (stretch) |
+| Time constant of the transconductor input from the replica pin | no limit |  | ps |  |  |  | not measured (stretch) |
+| Lead of the WIN_E rise that the tester gives to put the pin edge on its frame time, extracted core | no limit | 165.18 | ps | tt | 144.28 | 238.75 | measured on the schematic (stretch) |
+| Zero-input difference at code 32 with the late window 20 ps early at its pin, a gap of 80 ps | no limit | 0.18019 | mV | tt win_l_rise=169p | 0.1571 | 0.82526 | measured on the schematic (stretch) |
+| Trim range input-referred, the smaller half-span about mid-scale, six mismatch seeds | no limit | 10.37 | mV | tt sample 1 | 8.6816 | 10.843 | measured on the schematic (stretch) |
+| Bias and code-63 DAC current settled to 5%, VRST 1 us behind the supply ramp | no limit | 0.53548 | us | tt | 0.53548 | 1.0002 | measured on the schematic (stretch) |
 
-The configuration of the drawn core (signoff/whaslice_core.toml) will judge the decision time on the extracted core once it is drawn. Until then it runs the schematic, with the kit's extracted standard cells as the bench's clock buffers. Since the dump settles O within the gap, that run switches DOUT at ss_cold 0.93 ns after the late window closes at both -40 and 85 C (signoff sim, schematic); the row below waits for the drawn core:
+The configuration of the drawn core (signoff/whaslice_core.toml) times the decision on the extracted core inside the same slice, and counts the row as extracted only once the bias, the trim DAC and the test mux are drawn too (signoff/pending):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Decision valid after the late window closes, 1 mV pulse, extracted core | at most 2.5 |  | ns |  |  |  | not measured |
+| Decision valid after the late window closes, 1 mV pulse, extracted core | at most 2.5 | 2.355 | ns | ss_cold temp=-40 | 2.1787 | 2.355 | met on the schematic |
 
 ## Trim
 
