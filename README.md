@@ -84,7 +84,7 @@ Two commands do everything, set-up included:
 | Command | What it does |
 |---|---|
 | `make sim CORNER=tt` | builds the netlists and runs the whole slice on transistors with a 64-frame PRBS7 pattern at 1 mV pulses, 1 ns PPM shift and 10 ns frame, then prints the decoded bits and the bit errors (CORNER is tt, ss or ff; CODE sets the trim code, 32 by default) |
-| `make check` | builds the netlists, runs the tcltest suite, runs `signoff run` on each configuration in signoff/ and prints signoff/pending; `.ci/run` installs the packages and then calls it |
+| `make check` | builds the netlists and draws the core, runs the tcltest suite, runs `signoff run` on the configurations in signoff/ side by side and prints their reports and signoff/pending; `.ci/run` installs the packages and then calls it |
 
 Other targets:
 
