@@ -295,25 +295,14 @@ proc comparator {} {
     # One n-well a half, clear of the quad
     set inner 3.0
     comparator::rect metal1 0 0 $width 1.2
-    comparator::rect psubdiff 0.3 0.3 [expr {$width - 0.3}] 0.9
-    comparator::rect psubdiffcont 0.42 0.42 [expr {$width - 0.42}] 0.78
-    comparator::rect locali 0.32 0.35 [expr {$width - 0.32}] 0.85
-    comparator::rect viali 0.42 0.42 [expr {$width - 0.42}] 0.78
+    draw::tap_row comparator psub 0 $width 0.3
     comparator::rect metal1 0 17.0 $width 18.2
     foreach {left right} [list 0 [expr {$axis - $inner}] [expr {$axis + $inner}] $width] {
         comparator::rect nwell $left 11.0 $right 18.4
-        comparator::rect nsubdiff [expr {$left + 0.3}] 17.3 [expr {$right - 0.3}] 17.9
-        comparator::rect nsubdiffcont [expr {$left + 0.42}] 17.42 [expr {$right - 0.42}] 17.78
-        comparator::rect locali [expr {$left + 0.32}] 17.35 [expr {$right - 0.32}] 17.85
-        comparator::rect viali [expr {$left + 0.42}] 17.42 [expr {$right - 0.42}] 17.78
+        draw::tap_row comparator nsub $left $right 17.3
     }
 
-    select top cell
-    box 0um 0um 200um 200um
-    select area
-    move w 100um
-    move s 100um
-    select clear
+    draw::home
 
     # LABELS
     draw::pin VDD metal1 0 17.0 0.5 18.2 1

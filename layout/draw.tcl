@@ -94,3 +94,22 @@ proc draw::finger {block type w l x bottom top oy gy contacts side left gate rig
         }
     }
 }
+
+# A substrate (psub) or well (nsub) tap strip 0.6 um tall from y, between
+# x1 and x2, through the block's own rect procedure
+proc draw::tap_row {block kind x1 x2 y} {
+    ${block}::rect ${kind}diff [expr {$x1 + 0.3}] $y [expr {$x2 - 0.3}] [expr {$y + 0.6}]
+    ${block}::rect ${kind}diffcont [expr {$x1 + 0.42}] [expr {$y + 0.12}] [expr {$x2 - 0.42}] [expr {$y + 0.48}]
+    ${block}::rect locali [expr {$x1 + 0.32}] [expr {$y + 0.05}] [expr {$x2 - 0.32}] [expr {$y + 0.55}]
+    ${block}::rect viali [expr {$x1 + 0.42}] [expr {$y + 0.12}] [expr {$x2 - 0.42}] [expr {$y + 0.48}]
+}
+
+# Moves a block drawn 100 um off the origin back onto it
+proc draw::home {} {
+    select top cell
+    box 0um 0um 200um 200um
+    select area
+    move w 100um
+    move s 100um
+    select clear
+}

@@ -211,23 +211,12 @@ proc winsw {} {
 
     # RAILS AND TAPS
     winsw::rect metal1 0 0 $width 1.2
-    winsw::rect psubdiff 0.3 0.3 [expr {$width - 0.3}] 0.9
-    winsw::rect psubdiffcont 0.42 0.42 [expr {$width - 0.42}] 0.78
-    winsw::rect locali 0.32 0.35 [expr {$width - 0.32}] 0.85
-    winsw::rect viali 0.42 0.42 [expr {$width - 0.42}] 0.78
+    draw::tap_row winsw psub 0 $width 0.3
     winsw::rect metal1 0 11.7 $width 12.9
     winsw::rect nwell 0 4.4 $width 13.1
-    winsw::rect nsubdiff 0.3 12.0 [expr {$width - 0.3}] 12.6
-    winsw::rect nsubdiffcont 0.42 12.12 [expr {$width - 0.42}] 12.48
-    winsw::rect locali 0.32 12.05 [expr {$width - 0.32}] 12.55
-    winsw::rect viali 0.42 12.12 [expr {$width - 0.42}] 12.48
+    draw::tap_row winsw nsub 0 $width 12.0
 
-    select top cell
-    box 0um 0um 200um 200um
-    select area
-    move w 100um
-    move s 100um
-    select clear
+    draw::home
 
     # PINS
     draw::pin VDD metal1 0 11.7 0.5 12.9 1
