@@ -78,7 +78,7 @@ inner-probes: cells layout
 	    sed 's/xcore\.xsw\./xcore.xsw_/g' benches/$$deck.sp > build/probe/$$deck.sp; \
 	done
 	@{ echo 'include = "signoff/whaslice.limits.toml"'; \
-	   sed -n '/^\[library\]/,/^# MAIN FUNCTION/p' signoff/whaslice.toml | sed '$$d'; \
+	   sed -n '/^\[library\]/,/^\[\[bench\]\]/p' signoff/whaslice.toml | sed '$$d'; \
 	   for deck in $(PROBE_DECKS); do \
 	       printf '[[bench]]\nname = "%s"\ndeck = "build/probe/%s.sp"\n\n' $$deck $$deck; \
 	   done; } > build/probe/probes.toml

@@ -425,15 +425,10 @@ proc search::close_session {} {
     }
 }
 
-# Runs frames 0 to last+1 and reads DOUT as the counter takes it, at the WIN_E
-# rise that follows each of frames 1 to last.
-proc search::run_frames {parameters last tmax} {
-    variable dir
+# Commands that set the parameters and restart the circuit. A reset puts the
+# deck's .temp back, so the session's options are set again after it.
+proc search::restart {parameters} {
     variable options
-    variable tstep
-    set count_file [file join $dir count.txt]
-    file delete $count_file
-
     set commands {}
     dict for {name value} $parameters {
         lappend commands "alterparam $name=$value"
@@ -442,6 +437,18 @@ proc search::run_frames {parameters last tmax} {
     dict for {name value} $options {
         lappend commands "option $name=$value"
     }
+    return $commands
+}
+
+# Runs frames 0 to last+1 and reads DOUT as the counter takes it, at the WIN_E
+# rise that follows each of frames 1 to last.
+proc search::run_frames {parameters last tmax} {
+    variable dir
+    variable tstep
+    set count_file [file join $dir count.txt]
+    file delete $count_file
+
+    set commands [restart $parameters]
     set stop [expr {(4.0 + 10.0 * ($last + 1) + 1.0) * 1e-9}]
     lappend commands "tran $tstep $stop 0 $tmax"
     lappend commands "meas tran vsupply find v(vdrive) at=1n"
@@ -519,21 +526,13 @@ proc search::spice_decode {code {frames 64}} {
 # decision deck reads them. A DOUT that never switches fails its measure.
 proc search::spice_decision {code} {
     variable dir
-    variable options
     variable tstep
     variable pulse_step
     set tmax [expr {min([scale $tstep], [scale $pulse_step])}]
     set file [file join $dir decision.txt]
     file delete $file
 
-    set commands {}
-    foreach {name value} [list code $code test_en 0 pulses 1 amp 1m vtest 0.0 level 0.0] {
-        lappend commands "alterparam $name=$value"
-    }
-    lappend commands reset
-    dict for {name value} $options {
-        lappend commands "option $name=$value"
-    }
+    set commands [restart [dict create code $code test_en 0 pulses 1 amp 1m vtest 0.0 level 0.0]]
     lappend commands "save v(count_q) v(vdrive) v(dout) v(win_l) v(vdd)" \
         "tran $tstep 82n 0 $tmax" \
         "let half = v(vdd)\[0\] / 2" \
