@@ -320,9 +320,10 @@ that work, or from the sign-off run that the README names.
      - ``decision`` (tester/trim.tcl -decision) at ss_cold, -40 and 85 C;
        doc/failures decision-untrimmed-temperature.md.
    * - L5
-     - O carries 33 fF of wiring against the plan's 20 fF in all, and each
-       integrator about 53 fF, so the integrator gain falls from 2.8 to 1.9
-       at tt.
+     - O carries 34 fF of wiring against the plan's 20 fF in all, and each
+       integrator about 60 fF (extracted netlist of commit 997191e), so the
+       integrator gain falls from 2.8 to 1.87 at tt (clean-clone run on
+       997191e).
      - serious
      - Transconductor upside down beside the switches; no further change.
      - ``integrator`` gains, ``noise`` (stretch), signoff/pending.

@@ -39,7 +39,8 @@ their pins, so that the windows line up with the lag of the detector path and
 the transconductor, and the comparator's strobe is delayed by six stages, two
 of them long-channel, so that it evaluates only after the late window switch
 is off and its closing step has settled. On the extracted core the window
-gates lag their pins by 0.5 ns at tt and 0.7 ns at ss_cold. The dump switch conducts whenever neither window switch does. The DAC
+gates lag their pins by 0.5 ns at tt and 0.7 ns at ss_cold (make
+inner-probes on commit 997191e). The dump switch conducts whenever neither window switch does. The DAC
 sinks (2k - 61) Iu more from the late integrator than from the early one at
 code k, from the release of RST to the strobe, and steers its current to VRST
 while RST is high. Its steering switches have their gates swung between VSS
@@ -135,7 +136,7 @@ switches move, and settles to about 2 mV of the right sign before the strobe.
 
 ## Changes from the plan
 
-The figures in this list come from single bench runs on the schematic, each named in its failure note under doc/failures.
+The figures in this list come from single bench runs on the schematic or on the extracted core, as each says, each named in its failure note under doc/failures.
 
 - The window switches, the dump and the mux changeover run four gate delays
   behind their pins. With the switches one gate behind the pins, the tail of
@@ -147,7 +148,8 @@ The figures in this list come from single bench runs on the schematic, each name
   that the tail turns on after the delayed late window has closed and its
   closing step has settled. With all six at 0.15 um the extracted core's
   comparator evaluated while INTL still took that step, and decode_typical
-  made 14 errors at tt.
+  made 14 errors at tt (signoff sim on the extracted core, failure note
+  core-extracted-window-timing.md).
 - The SR latch of the comparator is built from NOR gates behind an inverter on
   each StrongARM output, because a NAND latch on the StrongARM outputs loaded
   them unequally and acted as 1.6 mV of hysteresis.
@@ -194,7 +196,8 @@ The figures in this list come from single bench runs on the schematic, each name
   temperature where it runs, with the tester's SAR, as every part is trimmed
   before it ships. At code 32 the extracted core's difference at ss_cold
   moves by 1.1 mV at the integrators between -40 and 85 C, more than a 1 mV
-  pulse gives there.
+  pulse gives there (decision and integrator decks on the extracted core,
+  failure note decision-untrimmed-temperature.md).
 
 ## Layout
 
@@ -204,9 +207,10 @@ The core is 77.4 x 115.8 um, drawn by the Magic scripts in layout/ (doc/layout.m
 has the floorplan and the blocks): comparator at the bottom, capacitor array,
 window switches, and the transconductor upside down at the top, with every
 signal in a channel on the left and the supplies in two straps on the right.
-Each integrator carries about 53 fF of wiring and O about 33 fF on the
-extracted core, so the integrator gain of a 1 mV level is 1.9 at tt against
-2.8 on the schematic.
+Each integrator carries about 60 fF of wiring and O about 34 fF in the
+extracted netlist of commit 997191e, so the integrator gain of a 1 mV level
+is 1.87 at tt in the integrator bench of the clean-clone run on 997191e
+(extracted core), against 2.8 on the schematic.
 
 ## Open items
 
