@@ -69,7 +69,7 @@ metal4 over it. Each twin track also covers the mirror image of its twin's,
 so INP and INM, which leave at the left edge, end in equal stubs at the right
 edge. The strobe buffer stands beyond the left half, its two long-channel
 delay stages (L 0.45 um) in wider slots, and the output inverter
-beyond the right half. On the extracted core (make layout, signoff extract,
+beyond the right half. On the extracted core of commit 997191e (make layout, signoff extract,
 capacitance only) on and op carry 13.44 and 13.46 fF of wiring, xn and xp
 9.87 and 9.94 fF, set and reset 6.32 fF each, and INTE and INTL couple to
 each comparator net within 0.07 fF of each other, twin for twin.
