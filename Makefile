@@ -127,3 +127,10 @@ trim: cells
 .PHONY: crossings ramps
 crossings ramps: cells
 	tclsh tester/records.tcl $@ -jobs 4 -out doc/$@.md
+
+# COUNTER BENCHES
+# make logic runs the counter's bench around the model and its reset test in
+# Icarus, in build/logic.
+.PHONY: logic
+logic:
+	tclsh tb/logic.tcl

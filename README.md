@@ -100,6 +100,7 @@ Other targets:
 | `make ext` | draws the core and extracts it, capacitance only, with `signoff extract` (build/extracted/whaslice_core.spice) |
 | `make inner-probes` | window_edges and testmux_timing on the extracted core with flat inner-net names, at tt and ss_cold |
 | `make layout-plot` | draws doc/layout.png from the GDS with KLayout's Python |
+| `make logic` | the counter's self-checking bench around the model (two parameter files with offsets of both signs) and its reset test in Icarus; prints the failed checks and unknown outputs, and writes its logs in build/logic |
 | `make test` | the tcltest suite alone |
 | `tclsh model/noise.tcl tt` | the noise estimate alone |
 
@@ -128,4 +129,6 @@ prints.
 | layout/ | Magic Tcl scripts of the drawn core: one a block, the top cell, shared painting procedures, the layout picture |
 | signoff/ | sign-off configurations of the slice and of the drawn core, copies of the locked limits, pending list |
 | doc/ | datasheet, design review, layout note, crossings and ramps records, failure notes |
+| rtl/ | the test-mode counter (SystemVerilog) |
+| tb/ | the counter's bench around the model, its reset test and their runner |
 | tests/ | tcltest suite, cases and planted faults |
