@@ -57,8 +57,11 @@ build/layout/whaslice_core.gds: $(wildcard layout/*.tcl)
 	    magic -dnull -noconsole -rcfile $(MAGICRC) > magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log >&2; exit 1; }
 
-ext: cells layout
+ext: build/extracted/whaslice_core.spice
+
+build/extracted/whaslice_core.spice: build/layout/whaslice_core.gds build/spice/cells.spice
 	signoff extract signoff/whaslice_core.toml whaslice_core
+	@test -s $@
 
 # The datasheet's picture of the drawn core, with KLayout's Python
 .PHONY: layout-plot
@@ -134,3 +137,26 @@ crossings ramps: cells
 .PHONY: logic
 logic:
 	tclsh tb/logic.tcl
+
+# REAL-NUMBER MODEL
+# make model CORNER=tt SEED=3 compiles the model and measures its parameters
+# in block runs on the slice, with the core as extracted (CORE=schematic for
+# its schematic), and prints them. make scan SEED=3 VTEST=-8m:8m:0.25m steps
+# the test pin on the model with its noise and reads each 256-strobe count
+# through the counter, as the production tester does.
+CORE ?= extracted
+MODEL_NETLIST := $(if $(filter schematic,$(CORE)),build/spice/cells.spice,build/spice/cells_extracted.spice)
+SCAN_SEED := $(if $(filter command line environment,$(origin SEED)),$(SEED))
+
+build/spice/cells_extracted.spice: build/xschem/bias.spice build/xschem/trimdac.spice build/xschem/testmux.spice build/extracted/whaslice_core.spice
+	@mkdir -p build/spice
+	cat $^ > $@
+
+.PHONY: model scan
+model: $(MODEL_NETLIST)
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/whaslice_model.vvp model/whaslice_model.sv
+	tclsh model/bench.tcl -params -netlist $(MODEL_NETLIST) -dir build/model/$(CORNER)_$(SEED) $(CORNER) $(SEED)
+
+scan: $(MODEL_NETLIST)
+	tclsh tester/scan.tcl -seed "$(SCAN_SEED)" -vtest "$(VTEST)" -corner $(CORNER) -netlist $(MODEL_NETLIST)

@@ -1,4 +1,5 @@
 namespace eval corner {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable table {
         tt      {process tt vdd 1.8 temp 27  res nom  cap nom}
         ss_cold {process ss vdd 1.7 temp -40 res high cap high}
@@ -74,6 +75,43 @@ proc corner::header {name {seed 0}} {
     }
     lappend lines ".temp [dict get $c temp]" ".param vdd=[dict get $c vdd]"
     join $lines \n
+}
+
+# Models, netlist and run folder of a script's run. Under signoff the harness
+# supplies the header, the cell netlist, the folder, the corner and the seed;
+# by hand the header is written into the folder and the netlist is the
+# schematic one. A header that sets no supply gets the harness's, as vdd.
+proc corner::files {corner seed dir netlist default_dir} {
+    set vdd ""
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        set header $::env(SIGNOFF_HEADER)
+        set netlist $::env(SIGNOFF_NETLIST)
+        set dir $::env(SIGNOFF_DIR)
+        if {[info exists ::env(SIGNOFF_CORNER)]} { set corner $::env(SIGNOFF_CORNER) }
+        if {[info exists ::env(SIGNOFF_SEED)]} { set seed $::env(SIGNOFF_SEED) }
+        set in [open $header]
+        set text [read $in]
+        close $in
+        if {![regexp -nocase -line {^\s*\.param\s.*\mvdd\s*=} $text] && [info exists ::env(SIGNOFF_VDD)]} {
+            set vdd $::env(SIGNOFF_VDD)
+        }
+    } else {
+        if {$dir eq ""} {
+            set dir $default_dir
+        }
+        file mkdir $dir
+        set header [file join $dir header.spice]
+        set text [header $corner $seed]
+        set out [open $header w]
+        puts $out $text
+        close $out
+        if {$netlist eq ""} {
+            variable root
+            set netlist [file join $root build spice cells.spice]
+        }
+    }
+    file mkdir $dir
+    dict create corner $corner seed $seed header $header netlist $netlist dir $dir vdd $vdd
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "corner.tcl"} {

@@ -45,38 +45,12 @@ if {$corner eq ""} { set corner tt }
 if {$seed eq ""} { set seed 0 }
 
 # MODELS, NETLIST AND RUN FOLDER
-# Under signoff the harness supplies the header, the cell netlist and the folder.
-set vdd ""
-if {[info exists env(SIGNOFF_HEADER)]} {
-    set header $env(SIGNOFF_HEADER)
-    set netlist $env(SIGNOFF_NETLIST)
-    set run_dir $env(SIGNOFF_DIR)
-    if {[info exists env(SIGNOFF_CORNER)]} { set corner $env(SIGNOFF_CORNER) }
-    if {[info exists env(SIGNOFF_SEED)]} { set seed $env(SIGNOFF_SEED) }
-
-    # A header that sets no supply gets the harness's
-    set in [open $header]
-    set text [read $in]
-    close $in
-    if {![regexp -nocase -line {^\s*\.param\s.*\mvdd\s*=} $text] && [info exists env(SIGNOFF_VDD)]} {
-        set vdd $env(SIGNOFF_VDD)
-    }
-} else {
-    if {$run_dir eq ""} {
-        set run_dir [file join $root build trim ${corner}_$seed]
-    }
-    file mkdir $run_dir
-    set header [file join $run_dir header.spice]
-    if {[catch {corner::header $corner $seed} text]} {
-        puts stderr $text
-        exit 2
-    }
-    set out [open $header w]
-    puts $out $text
-    close $out
-    if {$netlist eq ""} {
-        set netlist [file join $root build spice cells.spice]
-    }
+if {[catch {corner::files $corner $seed $run_dir $netlist [file join $root build trim ${corner}_$seed]} files]} {
+    puts stderr $files
+    exit 2
+}
+dict with files {
+    set run_dir $dir
 }
 file mkdir $run_dir
 set cells [corner::cell_library]

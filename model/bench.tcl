@@ -1,0 +1,193 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here params.tcl]
+source [file join $here noise.tcl]
+
+proc usage {} {
+    puts stderr "usage: tclsh model/bench.tcl -agreement|-dac|-ber|-params ?-dir DIR? ?-netlist FILE? ?CORNER ?SEED??"
+    exit 2
+}
+
+proc figure {name value} {
+    puts [format "%s = %s" $name $value]
+}
+
+proc millivolts {value} {
+    format %.4f [expr {$value * 1e3}]
+}
+
+# Compiles a testbench around the model into the run folder and runs it,
+# returning its output. Any failure of either is an error.
+proc model_run {bench arguments} {
+    global root run_dir
+    set vvp [file join $run_dir $bench.vvp]
+    if {![file exists $vvp]} {
+        exec iverilog -g2012 -o $vvp [file join $root model whaslice_model.sv] \
+            [file join $root model $bench.sv] 2>@1
+    }
+    set status [catch {exec vvp -n $vvp {*}$arguments 2>@1} output]
+    if {$status || [regexp -line {^(FATAL|ERROR)} $output]} {
+        error "$bench failed: $output"
+    }
+    return $output
+}
+
+proc model_trips {parameters mode {code ""}} {
+    set arguments [list +params=$parameters +noise_off +mode=$mode]
+    if {$code ne ""} {
+        lappend arguments +code=$code
+    }
+    set trips [dict create]
+    foreach line [split [model_run trip_tb $arguments] \n] {
+        if {[regexp {^trip (\d+) (\S+)$} $line -> number value]} {
+            dict set trips $number $value
+        }
+    }
+    set expected [expr {$code eq "" ? 64 : 1}]
+    if {[dict size $trips] != $expected} {
+        error "trip_tb gave [dict size $trips] trip points, $expected expected"
+    }
+    return $trips
+}
+
+proc print_parameters {parameters} {
+    dict for {name value} $parameters {
+        if {[string match gain* $name] || $name eq "path_test"} {
+            figure $name [format %.5f $value]
+        } else {
+            figure ${name}_mv [millivolts $value]
+        }
+    }
+}
+
+# OPTIONS
+set root [file dirname $here]
+set mode ""
+set run_dir ""
+set netlist ""
+set positional {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set arg [lindex $argv $i]
+    switch -- $arg {
+        -agreement - -dac - -ber - -params { set mode [string range $arg 1 end] }
+        -dir { set run_dir [lindex $argv [incr i]] }
+        -netlist { set netlist [lindex $argv [incr i]] }
+        default {
+            if {[string match -* $arg]} usage
+            lappend positional $arg
+        }
+    }
+}
+if {$mode eq ""} usage
+lassign $positional corner seed
+if {$corner eq ""} { set corner tt }
+if {$seed eq ""} { set seed 0 }
+
+# MODELS, NETLIST AND RUN FOLDER
+if {[catch {corner::files $corner $seed $run_dir $netlist [file join $root build model ${corner}_$seed]} files]} {
+    puts stderr $files
+    exit 2
+}
+set run_dir [dict get $files dir]
+set deck_files [dict create header [dict get $files header] netlist [dict get $files netlist] \
+                    slice [file join $root spice whaslice.spice] cells [corner::cell_library] \
+                    fixture [file join $root benches tester.inc] vdd [dict get $files vdd]]
+if {![info exists env(SIGNOFF_TEMP)]} {
+    set env(SIGNOFF_TEMP) [dict get [corner::get $corner] temp]
+}
+set parameter_file [file join $run_dir params.txt]
+
+set status [catch {
+    switch -- $mode {
+        agreement {
+            # MODEL AGAINST TRANSISTORS
+            # The transistors' trip is bisected in a bracket about the model's,
+            # which moves by its own width when the trip lies beyond it.
+            set measured [params::measure $deck_files $run_dir]
+            set parameters [dict get $measured parameters]
+            params::write $parameter_file $parameters
+            set trip_model [dict get [model_trips $parameter_file test 32] 32]
+
+            set deck [file join $run_dir trip.sp]
+            dict with deck_files {
+                search::write_deck $deck $header $netlist $slice $cells $fixture $vdd
+            }
+            search::open_session $run_dir $deck
+            set at [search::bisect search::spice_measure agreement test 32 $trip_model \
+                        [expr {32 * $search::resolution}]]
+            search::close_session
+            if {[dict get $at pinned] ne "none"} {
+                error "the transistors' trip lies beyond its bracket and its last move"
+            }
+            set trip_spice [dict get $at trip]
+            print_parameters $parameters
+            figure comparator_trip_mv [millivolts [dict get $measured trip]]
+            figure trip_model_mv [millivolts $trip_model]
+            figure trip_spice_mv [millivolts $trip_spice]
+            figure trip_error_mv [millivolts [expr {abs($trip_model - $trip_spice)}]]
+        }
+        dac {
+            # TRIM STEPS
+            # Normal-mode trips of all 64 codes. Steps do not depend on the
+            # offset, the late gain or the test path, so those runs are left out.
+            set measured [params::measure $deck_files $run_dir {early bits} 0]
+            set parameters [dict get $measured parameters]
+            params::write $parameter_file $parameters
+            set trips [model_trips $parameter_file normal]
+            set steps [params::trim_steps [lmap code [lsort -integer [dict keys $trips]] {dict get $trips $code}]]
+            print_parameters [dict filter $parameters key weight* gain_early]
+            dict with steps {
+                figure lsb_mv [millivolts $lsb]
+                figure largest_step_mv [millivolts $largest]
+                figure smallest_step_mv [millivolts $smallest]
+                figure step_31_32_lsb [format %.4f $step_31_32]
+                figure half_span_mv [millivolts $half_span]
+            }
+        }
+        ber {
+            # BIT ERROR RATE
+            # 2.5 mV pulses, the noise estimate, and 0.2 mV of offset of
+            # either sign, which the trim leaves at most. The larger rate stands.
+            set measured [params::measure $deck_files $run_dir {early late} 0]
+            set noise [noise::run [dict get $deck_files header] [dict get $deck_files netlist] \
+                           [file join $run_dir noise]]
+            set noise_rms [expr {[dict get $noise window_rms_uv] * 1e-6}]
+            set parameters [dict merge [dict get $measured parameters] [dict create noise_rms $noise_rms]]
+            set worst 0.0
+            foreach {sign model_seed bit_seed} {1 11 101 -1 12 102} {
+                dict set parameters offset [expr {$sign * 0.2e-3}]
+                params::write $parameter_file $parameters
+                set output [model_run ber_tb [list +params=$parameter_file +seed=$model_seed \
+                                                 +bit_seed=$bit_seed +frames=100000 +amplitude=2.5e-3]]
+                if {![regexp -line {^frames (\d+)$} $output -> frames]
+                    || ![regexp -line {^errors (\d+)$} $output -> errors]} {
+                    error "ber_tb printed no count: $output"
+                }
+                set rate [expr {double($errors) / $frames}]
+                figure [expr {$sign > 0 ? "ber_offset_plus" : "ber_offset_minus"}] [format %.3e $rate]
+                set worst [expr {max($worst, $rate)}]
+            }
+            figure gain_early [format %.5f [dict get $parameters gain_early]]
+            figure gain_late [format %.5f [dict get $parameters gain_late]]
+            figure noise_rms_uv [format %.1f [dict get $noise window_rms_uv]]
+            figure frames $frames
+            figure ber [format %.3e $worst]
+        }
+        params {
+            # ALL PARAMETERS
+            set measured [params::measure $deck_files $run_dir]
+            set noise [noise::run [dict get $deck_files header] [dict get $deck_files netlist] \
+                           [file join $run_dir noise]]
+            set parameters [dict merge [dict get $measured parameters] \
+                                [dict create noise_rms [expr {[dict get $noise window_rms_uv] * 1e-6}]]]
+            params::write $parameter_file $parameters
+            print_parameters $parameters
+            figure comparator_trip_mv [millivolts [dict get $measured trip]]
+            figure parameter_file $parameter_file
+        }
+    }
+} message]
+if {$status} {
+    catch search::close_session
+    puts stderr "model bench failed at $corner, seed $seed: $message"
+    exit 1
+}
