@@ -127,3 +127,10 @@ trim: cells
 .PHONY: crossings ramps
 crossings ramps: cells
 	tclsh tester/records.tcl $@ -jobs 4 -out doc/$@.md
+
+# COUNTER PLACE AND ROUTE
+# make flow runs the stock OpenROAD flow on the test-mode counter in
+# build/flow/ and prints its worst slack and its violations.
+.PHONY: flow
+flow:
+	sh flow/run.sh
