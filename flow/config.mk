@@ -13,11 +13,12 @@ export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 
 # CORNERS
-# Repair runs at both corners at once. The slow view is below the 1.7 V
-# supply floor and the fast one above 1.9 V, because the kit has no
-# library at the range's own ends.
+# Repair runs at both corners at once. The kit has no library at the ends of
+# the 1.7 to 1.9 V range, so the slow view is at 1.6 V and the fast one at
+# 1.95 V. Both are cold, because at 1.6 V the cells are slower at -40 C than
+# at 100 C.
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1

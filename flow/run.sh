@@ -47,7 +47,7 @@ klayout=$(grep -c '<item>' "$drc" || true)
 # extracted from the routed design and the derates of the SDC.
 for corner in slow fast; do
     case $corner in
-        slow) lib=$library/sky130_fd_sc_hd__ss_100C_1v60.lib ;;
+        slow) lib=$library/sky130_fd_sc_hd__ss_n40C_1v60.lib ;;
         fast) lib=$library/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
     esac
     log=$work/slack_$corner.log
