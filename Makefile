@@ -160,3 +160,10 @@ model: $(MODEL_NETLIST)
 
 scan: $(MODEL_NETLIST)
 	tclsh tester/scan.tcl -seed "$(SCAN_SEED)" -vtest "$(VTEST)" -corner $(CORNER) -netlist $(MODEL_NETLIST)
+
+# COUNTER PLACE AND ROUTE
+# make flow runs the stock OpenROAD flow on the test-mode counter in
+# build/flow/ and prints its worst slack and its violations.
+.PHONY: flow
+flow:
+	sh flow/run.sh
