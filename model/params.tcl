@@ -40,7 +40,8 @@ proc params::injected_slice {slice path} {
 }
 
 # INTEGRATOR DIFFERENCE
-# Frame 1's integrators, late less early, read where the comparator's clock
+# Frame 1's integrators, late less early, in microvolts so that echo keeps
+# its digits, read where the comparator's clock
 # rises through half the supply, which is where the comparator takes them.
 # The DAC sinks until RST rises, so a fixed read time would move the weights.
 # With decision set, the run goes on to the WIN_E rise after frame 1 and
@@ -55,7 +56,7 @@ proc params::difference {parameters {decision 0}} {
         "let half = v(vdrive)\[0\] / 2" \
         "meas tran late find v(xslice.intl) when v($probe)=\$&half rise=1 from=15n" \
         "meas tran early find v(xslice.inte) when v($probe)=\$&half rise=1 from=15n" \
-        "let difference = late - early"
+        "let difference = (late - early) * 1e6"
     if {$decision} {
         lappend commands "meas tran q1 find v(count_q) at=24.8n" \
             "let decided = q1 gt half" \
@@ -71,7 +72,7 @@ proc params::difference {parameters {decision 0}} {
             if {$decision && $decided ni {0 1}} {
                 break
             }
-            return [list $difference $decided]
+            return [list [expr {$difference * 1e-6}] $decided]
         }
     }
     error "no integrator difference in the output of ngspice"

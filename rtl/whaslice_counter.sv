@@ -23,7 +23,8 @@ module whaslice_counter (
             strobes <= '0;
             done <= 1'b0;
         end else if (!done) begin
-            ones <= ones + {8'd0, dout};
+            if (dout)
+                ones <= ones + 9'd1;
             strobes <= strobes + 9'd1;
             done <= (strobes + 9'd1 == length);
         end
@@ -31,7 +32,8 @@ module whaslice_counter (
 
     // READ-OUT
     // The count is frozen while DONE is high, so SCLK needs no synchroniser.
-    // SCLK rises before DONE are ignored.
+    // The tester starts SCLK only once it has seen DONE high, because a rise
+    // close to the DONE rise may skip the MSB.
     always_ff @(posedge sclk or negedge rst_n) begin
         if (!rst_n)
             bit_index <= '0;
