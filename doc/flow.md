@@ -80,33 +80,28 @@ included. The figures are the worse of the two corners.
 
 ## Results
 
-These figures come from the routed layout, from `make flow` on the flow
-files of commit f3745b2, and the bench `flow` under `signoff sim` gave the
-same figures.
+These figures come from the routed layout, from `make flow` after DOUT was
+made the count's enable rather than the carry into its adder chain.
 
 | Figure | Slow | Fast | Sign-off |
 |---|---|---|---|
-| Setup slack | 0.473 ns | 4.035 ns | 0.473 ns |
-| Hold slack | 0.887 ns | 0.239 ns | 0.239 ns |
+| Setup slack | 3.483 ns | 4.792 ns | 3.483 ns |
+| Hold slack | 0.874 ns | 0.237 ns | 0.237 ns |
 | Detailed-route violations | | | 0 |
 | Antenna violations (nets) | | | 0 |
 | KLayout DRC items on the GDS | | | 0 |
 
-The flow's own final report gave 0.473 ns of setup slack and 0.232 ns of hold
-slack with both corners in one session. The same routed design timed at ss,
-100 C and 1.6 V has 1.011 ns of setup slack, which confirms that the cold
-corner is the slow one.
+With DOUT as the carry into the lowest of eight half adders, the first
+layout (flow files of commit f3745b2) had 0.473 ns of setup slack at the
+slow corner, because DOUT arrives 4.6 ns into the frame and then crossed the
+whole chain. As the count's enable it drives one multiplexer level.
 
-The whole run took 105 s of wall time and 131 s of CPU time (121 s user,
-10 s system) with NUM_CORES = 2. Detailed routing is the longest step.
+The whole run took 104 s of wall time and 97 s of CPU time with
+NUM_CORES = 2. Detailed routing is the longest step. ORFS's KLayout DRC deck
+asks for four threads; it ran in about 10 s on one core's worth of CPU.
 
 ## Notes on the RTL
 
-- The critical path runs from DOUT through the ripple carry of the ones
-  count. DOUT is the carry into the lowest of eight half adders, so it
-  arrives 4.6 ns into the frame and then crosses the whole chain, 4.5 ns at
-  the slow corner. If DOUT only enabled an increment of the count, it would
-  drive one multiplexer level instead.
 - The crossing into the read-out is safe only if the tester starts SCLK
   after it has seen DONE high. An SCLK rise close to the DONE rise can load
   an index of 0 or 1, and the MSB is then lost.
