@@ -167,3 +167,11 @@ scan: $(MODEL_NETLIST)
 .PHONY: flow
 flow:
 	sh flow/run.sh
+
+# DECISION TIME AGAINST PULSE LEVEL
+# make decision-sweep CORNER=ss times the decision at pulses of 0.5 to 10 mV
+# on a part trimmed there by the SAR, with the core as extracted.
+.PHONY: decision-sweep
+decision-sweep: $(MODEL_NETLIST)
+	tclsh tester/trim.tcl -decision -amplitudes "0.5m 1m 2m 5m 10m" -netlist $(MODEL_NETLIST) \
+	    -dir build/decision/$(CORNER)_$(SEED) $(CORNER) $(SEED)

@@ -522,9 +522,9 @@ proc search::spice_decode {code {frames 64}} {
 }
 
 # Delay from the late window's close at its pin to DOUT, at code, for the
-# 1 mV pulses of the pattern: bit 1 in frame 6 and bit 0 in frame 7, as the
+# pulses of the pattern (1 mV unless given): bit 1 in frame 6 and bit 0 in frame 7, as the
 # decision deck reads them. A DOUT that never switches fails its measure.
-proc search::spice_decision {code} {
+proc search::spice_decision {code {amplitude 1m}} {
     variable dir
     variable tstep
     variable pulse_step
@@ -532,7 +532,7 @@ proc search::spice_decision {code} {
     set file [file join $dir decision.txt]
     file delete $file
 
-    set commands [restart [dict create code $code test_en 0 pulses 1 amp 1m vtest 0.0 level 0.0]]
+    set commands [restart [dict create code $code test_en 0 pulses 1 amp $amplitude vtest 0.0 level 0.0]]
     lappend commands "save v(count_q) v(vdrive) v(dout) v(win_l) v(vdd)" \
         "tran $tstep 82n 0 $tmax" \
         "let half = v(vdd)\[0\] / 2" \

@@ -3,7 +3,7 @@ source [file join $here corner.tcl]
 source [file join $here search.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh tester/trim.tcl ?-decode? ?-drift? ?-decision? ?-slice FILE? ?-netlist FILE? ?-dir DIR? ?-tstep T? ?CORNER ?SEED??"
+    puts stderr "usage: tclsh tester/trim.tcl ?-decode? ?-drift? ?-decision ?-amplitudes LIST?? ?-slice FILE? ?-netlist FILE? ?-dir DIR? ?-tstep T? ?CORNER ?SEED??"
     exit 2
 }
 
@@ -20,6 +20,7 @@ set root [file dirname $here]
 set decode 0
 set drift 0
 set decision 0
+set amplitudes {1m}
 set slice [file join $root spice whaslice.spice]
 set netlist ""
 set run_dir ""
@@ -30,6 +31,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -decode { set decode 1 }
         -drift { set drift 1 }
         -decision { set decision 1 }
+        -amplitudes { set amplitudes [lindex $argv [incr i]] }
         -slice { set slice [lindex $argv [incr i]] }
         -netlist { set netlist [lindex $argv [incr i]] }
         -dir { set run_dir [lindex $argv [incr i]] }
@@ -73,7 +75,10 @@ set status [catch {
         # The decision is timed on a part trimmed where it runs, to the SAR's
         # code, as the tester trims every part before it ships.
         set code_sar [search::sar search::spice_measure]
-        set decided [search::spice_decision $code_sar]
+        set decided {}
+        foreach amplitude $amplitudes {
+            dict set decided $amplitude [search::spice_decision $code_sar $amplitude]
+        }
     } else {
         set result [search::trim search::spice_measure]
     }
@@ -116,10 +121,13 @@ if {$status} {
 # DECISION
 if {$decision} {
     figure code $code_sar
-    dict with decided {
-        figure delay_bit1_ns [format %.4f $delay_bit1]
-        figure delay_bit0_ns [format %.4f $delay_bit0]
-        figure delay_ns [format %.4f $delay]
+    dict for {amplitude times} $decided {
+        set suffix [expr {[llength $amplitudes] > 1 ? "_$amplitude" : ""}]
+        dict with times {
+            figure delay_bit1${suffix}_ns [format %.4f $delay_bit1]
+            figure delay_bit0${suffix}_ns [format %.4f $delay_bit0]
+            figure delay${suffix}_ns [format %.4f $delay]
+        }
     }
     figure steps [llength $search::steps]
     figure cpu_s [format %.1f $cpu_total]

@@ -100,6 +100,10 @@ Other targets:
 | `make ext` | draws the core and extracts it, capacitance only, with `signoff extract` (build/extracted/whaslice_core.spice) |
 | `make inner-probes` | window_edges and testmux_timing on the extracted core with flat inner-net names, at tt and ss_cold |
 | `make layout-plot` | draws doc/layout.png from the GDS with KLayout's Python |
+| `make model CORNER=tt SEED=3` | compiles the real-number model, measures its parameters in block runs on the slice with the extracted core (CORE=schematic for the core's schematic) and prints them; writes build/model/tt_3/params.txt |
+| `make scan SEED=3 VTEST=-8m:8m:0.25m` | steps the test pin on the model with its noise and prints the 256-strobe count at each level, read through the counter's serial read-out (CORNER as for make model; measures the parameters first if build/model holds none for that corner and seed) |
+| `make decision-sweep CORNER=ss` | the SAR at the corner on the extracted core, then the decision time at pulses of 0.5, 1, 2, 5 and 10 mV |
+| `make flow` | the kit's stock OpenROAD flow (sky130hd) on the counter, in build/flow; prints its worst setup and hold slack over the slow and fast corners and its violations |
 | `make logic` | the counter's self-checking bench around the model (two parameter files with offsets of both signs) and its reset test in Icarus; prints the failed checks and unknown outputs, and writes its logs in build/logic |
 | `make test` | the tcltest suite alone |
 | `tclsh model/noise.tcl tt` | the noise estimate alone |
@@ -107,7 +111,10 @@ Other targets:
 ## Tools
 
 The project needs ngspice, xschem, Magic, tclsh with tcllib and tcltest, GNU
-make, and the SKY130 kit under `PDK_ROOT` (sky130A). Every package that the
+make, Icarus Verilog (version 13.0 here, with `iverilog -g2012`), OpenROAD
+with OpenROAD-flow-scripts under `FLOW_HOME` and KLayout for the counter's
+flow, and the SKY130 kit under `PDK_ROOT` (sky130A and its sky130_fd_sc_hd
+cells). Every package that the
 specification names is served here, so none is replaced. The frame plot in
 doc/ is drawn with Python's matplotlib, and the layout picture with KLayout's
 Python module, which only those plots need. Sign-off is the `signoff` command,
@@ -125,10 +132,11 @@ prints.
 | spice/ | SPICE above the leaves (whaslice_core, whaslice) |
 | benches/ | ngspice decks, one per bench, and the tester fixture |
 | tester/ | the tester's search in Tcl, corner headers |
-| model/ | noise estimate (the real-number model is not built yet) |
+| model/ | the real-number model (SystemVerilog) and its testbenches, the block runs that give its parameters, the noise estimate |
 | layout/ | Magic Tcl scripts of the drawn core: one a block, the top cell, shared painting procedures, the layout picture |
 | signoff/ | sign-off configurations of the slice and of the drawn core, copies of the locked limits, pending list |
 | doc/ | datasheet, design review, layout note, crossings and ramps records, failure notes |
 | rtl/ | the test-mode counter (SystemVerilog) |
-| tb/ | the counter's bench around the model, its reset test and their runner |
+| tb/ | the counter's bench around the model, its reset test and their runner, the scan testbench |
+| flow/ | the counter's OpenROAD flow: config.mk, SDC, run script and timing script |
 | tests/ | tcltest suite, cases and planted faults |
