@@ -97,7 +97,7 @@ test:
 
 # The configurations run side by side, because the drawn core's runs fit
 # into the cores that the slice's last long searches leave idle.
-check: cells layout
+check: cells layout cosim
 	$(MAKE) -s test
 	@mkdir -p build/check
 	@for config in $(CONFIGS); do \
@@ -127,3 +127,14 @@ trim: cells
 .PHONY: crossings ramps
 crossings ramps: cells
 	tclsh tester/records.tcl $@ -jobs 4 -out doc/$@.md
+
+# COUNTER FOR CO-SIMULATION
+# d_cosim needs a timescale, which the RTL does not carry, so one is compiled
+# in front of it.
+.PHONY: cosim
+cosim: build/cosim/whaslice_counter.vvp
+
+build/cosim/whaslice_counter.vvp: rtl/whaslice_counter.sv
+	@mkdir -p build/cosim
+	printf '`timescale 1ns/1ps\n' > build/cosim/timescale.sv
+	iverilog -g2012 -o $@ build/cosim/timescale.sv $<

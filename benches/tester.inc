@@ -1,6 +1,7 @@
 * PARAMETERS
 * A deck sets its own values with .param lines after the include, or with alterparam.
 .param code=32 vtest=0 test_en=0 level=0 level_late=0 pulses=0 amp=1m strobe_en=1
+.param vtest_pattern=0
 .param vref=1.2
 .param fwhm=537p
 .param sigma={fwhm/2.35482}
@@ -51,6 +52,13 @@ Rtrim4 trim4_in trim4 1k
 Rtrim5 trim5_in trim5 1k
 
 * REPLICA, RESET AND TEST LEVELS
+* With vtest_pattern set, VTEST steps to that level below VREP in a frame whose
+* pattern bit is 1 and above it otherwise, so the test-mode decisions follow
+* the pattern. The pin's 5 pF settles with about 6 ns, so the first bit after
+* a run of the other value is still near VREP in its early window and may
+* decide either way. Later bits of a run are settled. The step is a current
+* into the tester's 1 kohm, which adds no node, because a zero-volt source in
+* series moved the other benches' figures within the solver's tolerance.
 Vrep_src vrep_src 0 {vref}
 Rrep vrep_src vrep 100
 Crep vrep 0 2p
@@ -59,6 +67,7 @@ Rrst vrst_src vrst 200
 Crst vrst 0 2p
 Vtest_src vtest_src 0 {vref+vtest}
 Rtest vtest_src vtest 1k
+Btest_pattern 0 vtest I = {vtest_pattern/1k}*(1 - 2*v(pattern))
 Ctest vtest 0 1p
 
 * DETECTOR MODEL

@@ -84,7 +84,7 @@ Two commands do everything, set-up included:
 | Command | What it does |
 |---|---|
 | `make sim CORNER=tt` | builds the netlists and runs the whole slice on transistors with a 64-frame PRBS7 pattern at 1 mV pulses, 1 ns PPM shift and 10 ns frame, then prints the decoded bits and the bit errors (CORNER is tt, ss or ff; CODE sets the trim code, 32 by default) |
-| `make check` | builds the netlists and draws the core, runs the tcltest suite, runs `signoff run` on the configurations in signoff/ side by side and prints their reports and signoff/pending; `.ci/run` installs the packages and then calls it |
+| `make check` | builds the netlists, draws the core and compiles the counter for co-simulation, runs the tcltest suite, runs `signoff run` on the configurations in signoff/ side by side and prints their reports and signoff/pending; `.ci/run` installs the packages and then calls it |
 
 Other targets:
 
@@ -92,6 +92,7 @@ Other targets:
 |---|---|
 | `make trim SEED=3 CORNER=tt` | the tester's search on transistors: the code, the offset before trim (tester units), the test-mode and normal-mode offsets after trim referred to VDET, and the test-path gain |
 | `tclsh tester/trim.tcl -drift tt 0` | the same search, then the normal-mode offset at the code found, re-measured at 1.7 and 1.9 V and at -40 and 85 C |
+| `make cosim` | compiles the counter RTL with Icarus into build/cosim/whaslice_counter.vvp, which the cosim bench runs through d_cosim beside the slice |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges that the sign-off corners do not hold; writes doc/crossings.md |
 | `make ramps` | the start-up bench at every corner after 10 ns and 100 us supply ramps; writes doc/ramps.md |
 | `make bench DECK=benches/NAME.sp CORNER=tt` | one bench at one corner, outside sign-off |
