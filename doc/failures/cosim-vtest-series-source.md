@@ -9,7 +9,7 @@ tolerance on 1.2 V nodes but shows in a gain taken from a 2 mV difference.
 
 Guarding the term with `.if (vtest_pattern != 0)` kept the netlist unchanged,
 but with `.if` in the deck ngspice no longer resolved the kit's parameters
-(rrdl, cp1f and others), and every run at ss_cold stopped in parsing.
+(rrdl, cp1f and others), and the cosim run at ss_cold stopped in parsing.
 
 The term is now a behavioural current source from ground into the VTEST
 node, the Norton form of the same step through the 1 kohm, which adds no
