@@ -173,8 +173,10 @@ flow:
 # on a part trimmed there by the SAR, with the core as extracted.
 .PHONY: decision-sweep
 decision-sweep: $(MODEL_NETLIST)
+	@mkdir -p build/decision/$(CORNER)_$(SEED)
 	tclsh tester/trim.tcl -decision -amplitudes "0.5m 1m 2m 5m 10m" -netlist $(MODEL_NETLIST) \
-	    -dir build/decision/$(CORNER)_$(SEED) $(CORNER) $(SEED)
+	    -dir build/decision/$(CORNER)_$(SEED) $(CORNER) $(SEED) > build/decision/$(CORNER)_$(SEED)/figures.txt
+	cat build/decision/$(CORNER)_$(SEED)/figures.txt
 
 # COUNTER FOR CO-SIMULATION
 # d_cosim needs a timescale, which the RTL does not carry, so one is compiled

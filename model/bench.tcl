@@ -49,6 +49,32 @@ proc model_trips {parameters mode {code ""}} {
     return $trips
 }
 
+# TRANSISTORS' TRIP
+# Near its trip the slice alternates its decisions, so an 8-strobe count reads
+# 4 over a band of levels. Its two edges are bisected, one with a count of 4
+# taken as mostly ones and one as mostly zeros, in a bracket about the
+# model's trip that moves by its own width when the edge lies beyond it.
+proc count_as {ones_at_half phase mode code level} {
+    set ones [search::spice_measure $phase $mode $code $level]
+    if {2 * $ones == $search::strobes} {
+        return [expr {$ones_at_half ? $ones + 1 : $ones - 1}]
+    }
+    return $ones
+}
+
+proc band_edges {centre} {
+    set edges {}
+    foreach {phase ones_at_half} {band_low 0 band_high 1} {
+        set at [search::bisect [list count_as $ones_at_half] $phase test 32 $centre \
+                    [expr {32 * $search::resolution}]]
+        if {[dict get $at pinned] ne "none"} {
+            error "the transistors' trip lies beyond its bracket and its last move"
+        }
+        lappend edges [dict get $at trip]
+    }
+    return $edges
+}
+
 proc print_parameters {parameters} {
     dict for {name value} $parameters {
         if {[string match gain* $name] || $name eq "path_test"} {
@@ -112,16 +138,19 @@ set status [catch {
                 search::write_deck $deck $header $netlist $slice $cells $fixture $vdd
             }
             search::open_session $run_dir $deck
-            set at [search::bisect search::spice_measure agreement test 32 $trip_model \
-                        [expr {32 * $search::resolution}]]
+            set edges [band_edges $trip_model]
             search::close_session
-            if {[dict get $at pinned] ne "none"} {
-                error "the transistors' trip lies beyond its bracket and its last move"
-            }
-            set trip_spice [dict get $at trip]
+            set trip_spice [expr {([lindex $edges 0] + [lindex $edges 1]) / 2}]
+
             print_parameters $parameters
-            figure comparator_trip_mv [millivolts [dict get $measured trip]]
+            dict with measured comparator {
+                figure comparator_trip_mv [millivolts $trip]
+                figure comparator_after_one_mv [millivolts $after_one]
+                figure comparator_after_zero_mv [millivolts $after_zero]
+            }
             figure trip_model_mv [millivolts $trip_model]
+            figure band_low_mv [millivolts [lindex $edges 0]]
+            figure band_high_mv [millivolts [lindex $edges 1]]
             figure trip_spice_mv [millivolts $trip_spice]
             figure trip_error_mv [millivolts [expr {abs($trip_model - $trip_spice)}]]
         }
@@ -133,6 +162,11 @@ set status [catch {
             set parameters [dict get $measured parameters]
             params::write $parameter_file $parameters
             set trips [model_trips $parameter_file normal]
+            set out [open [file join $run_dir trips.txt] w]
+            dict for {code trip} $trips {
+                puts $out "$code $trip"
+            }
+            close $out
             set steps [params::trim_steps [lmap code [lsort -integer [dict keys $trips]] {dict get $trips $code}]]
             print_parameters [dict filter $parameters key weight* gain_early]
             dict with steps {
@@ -181,7 +215,7 @@ set status [catch {
                                 [dict create noise_rms [expr {[dict get $noise window_rms_uv] * 1e-6}]]]
             params::write $parameter_file $parameters
             print_parameters $parameters
-            figure comparator_trip_mv [millivolts [dict get $measured trip]]
+            figure comparator_trip_mv [millivolts [dict get $measured comparator trip]]
             figure parameter_file $parameter_file
         }
     }

@@ -3,8 +3,8 @@ source [file join [file dirname [info script]] .. tester search.tcl]
 namespace eval params {
     variable level 1e-3           ;# test level of the gain runs
     variable stop 18n             ;# past frame 1's strobe at every corner
-    variable inject_span 6e-6     ;# comparator bracket, about +-20 mV on the integrators
-    variable inject_steps 14
+    variable inject_span 6e-6     ;# comparator bracket, about +-45 mV on the integrators
+    variable inject_steps 13
     variable probe ""
     variable mid_code 32
 }
@@ -21,16 +21,19 @@ proc params::clock_probe {netlist} {
     return xslice.xcore.xcmp.clk
 }
 
-# The slice with a current source between the integrator nodes, appended
-# after every device, so that the mismatch draws keep their order. It moves
+# The slice with current sources between the integrator nodes, appended
+# after every device, so that the mismatch draws keep their order. Each moves
 # charge from the early to the late node between the fall of RST and the
-# strobe, and stops before the comparator takes its inputs.
+# strobe, one in frame 0 and one in frame 1, and stops before the comparator
+# takes its inputs.
 proc params::injected_slice {slice path} {
     set in [open $slice]
     set text [read $in]
     close $in
-    set text ".param inject=0\n$text"
-    set source "* MODEL BENCH SOURCE\nIinject INTE INTL PULSE(0 \{inject\} 3.6n 50p 50p 2.25n 10n)\n"
+    set text ".param inject=0 previous=0\n$text"
+    set source "* MODEL BENCH SOURCES\n"
+    append source "Iprevious INTE INTL PULSE(0 \{previous\} 3.6n 50p 50p 2.25n 1)\n"
+    append source "Iinject INTE INTL PULSE(0 \{inject\} 13.6n 50p 50p 2.25n 1)\n"
     if {![regsub -line {^\.ends\s*$} $text "$source.ends" text]} {
         error "no .ends in $slice"
     }
@@ -105,12 +108,24 @@ proc params::integrator {{cases {early late test_zero test_level bits}}} {
 }
 
 # COMPARATOR TRIP
-# Charge moved between the integrator nodes is bisected on frame 1's
-# decision, with the capacitors in place, so that the comparator's kickback
-# onto them counts as it does in the slice. The trip is the integrator
-# difference midway between the last runs on either side. DOUT is high when
-# the late node is the higher.
+# Charge moved between the integrator nodes in frame 1 is bisected on frame
+# 1's decision, with the capacitors in place, so that the comparator's
+# kickback onto them counts as it does in the slice. Near its trip the
+# comparator leans against its previous decision, so frame 0 is driven to a
+# 1 and then to a 0, and the trip is midway between the two thresholds. Each
+# threshold is the integrator difference midway between the last runs on
+# either side. DOUT is high when the late node is the higher.
 proc params::comparator {} {
+    variable inject_span
+    set thresholds {}
+    foreach previous [list $inject_span [expr {-$inject_span}]] {
+        lappend thresholds [threshold $previous]
+    }
+    lassign $thresholds after_one after_zero
+    dict create trip [expr {($after_one + $after_zero) / 2}] after_one $after_one after_zero $after_zero
+}
+
+proc params::threshold {previous} {
     variable inject_span
     variable inject_steps
     set low [expr {-$inject_span / 2}]
@@ -120,7 +135,7 @@ proc params::comparator {} {
     for {set i 0} {$i < $inject_steps} {incr i} {
         set inject [expr {($low + $high) / 2}]
         set parameters [dict create code 32 test_en 0 pulses 0 vtest 0.0 level 0.0 \
-                            level_late 0.0 inject $inject]
+                            level_late 0.0 inject $inject previous $previous]
         lassign [difference $parameters 1] difference decided
         if {$decided} {
             set high $inject
@@ -221,7 +236,7 @@ proc params::measure {deck_files dir {cases {early late test_zero test_level bit
     set runs [integrator $cases]
     search::close_session
     if {!$comparator} {
-        return [dict create runs $runs trip "" parameters [derive $runs]]
+        return [dict create runs $runs comparator {} parameters [derive $runs]]
     }
 
     set injected_dir [file join $dir comparator]
@@ -231,8 +246,9 @@ proc params::measure {deck_files dir {cases {early late test_zero test_level bit
     set deck [file join $injected_dir comparator.sp]
     search::write_deck $deck $header $netlist $injected $cells $fixture $vdd
     search::open_session $injected_dir $deck
-    set trip [comparator]
+    set comparator [comparator]
     search::close_session
 
-    dict create runs $runs trip $trip parameters [derive $runs $trip]
+    dict create runs $runs comparator $comparator \
+        parameters [derive $runs [dict get $comparator trip]]
 }

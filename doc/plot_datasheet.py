@@ -1,0 +1,58 @@
+"""Draws the datasheet's curves from a clean-clone run: the 256-strobe counts
+of make scan, the model's trip point against the trim code from the model_dac
+bench at tt, and the decision time of make decision-sweep."""
+import pathlib
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+clone = pathlib.Path(sys.argv[1]).resolve()
+out = pathlib.Path(__file__).resolve().parent
+
+# COUNTS AGAINST VTEST
+scan = np.loadtxt(clone / "build/model/tt_3/scan.txt", skiprows=1)
+figure, axis = plt.subplots(figsize=(4.5, 3.2))
+axis.plot(scan[:, 0], scan[:, 1], "o-", markersize=3, color="black")
+axis.set_xlabel("VTEST - VREP (mV)")
+axis.set_ylabel("count of 256")
+axis.set_title("make scan SEED=3, model at tt", fontsize=9)
+axis.grid(alpha=0.3)
+figure.tight_layout()
+figure.savefig(out / "scan_counts.png", dpi=110)
+
+# TRIP AGAINST TRIM CODE
+trips = np.loadtxt(clone / "build/signoff/whaslice/spec/model_dac/tt/trips.txt")
+figure, axis = plt.subplots(figsize=(4.5, 3.2))
+axis.plot(trips[:, 0], trips[:, 1] * 1e3, ".-", markersize=4, color="black")
+axis.set_xlabel("trim code")
+axis.set_ylabel("normal-mode trip on VDET (mV)")
+axis.set_title("model with block-run parameters, tt, no mismatch", fontsize=9)
+axis.grid(alpha=0.3)
+figure.tight_layout()
+figure.savefig(out / "trim_trips.png", dpi=110)
+
+# DECISION TIME AGAINST PULSE LEVEL
+levels = []
+bit1 = []
+bit0 = []
+for line in (clone / "build/decision/ss_0/figures.txt").read_text().splitlines():
+    name, _, value = line.partition(" = ")
+    if name.startswith("delay_bit1_") and name.endswith("m_ns"):
+        levels.append(float(name[len("delay_bit1_"):-len("m_ns")]))
+        bit1.append(float(value))
+    elif name.startswith("delay_bit0_") and name.endswith("m_ns"):
+        bit0.append(float(value))
+figure, axis = plt.subplots(figsize=(4.5, 3.2))
+axis.semilogx(levels, bit1, "o-", label="bit 1", color="black")
+axis.semilogx(levels, bit0, "s--", label="bit 0", color="gray")
+axis.axhline(2.5, color="tab:red", linewidth=0.8)
+axis.set_xlabel("pulse amplitude (mV)")
+axis.set_ylabel("DOUT after WIN_L falls (ns)")
+axis.set_title("ss_cold, -40 C, extracted core, trimmed", fontsize=9)
+axis.legend(fontsize=8)
+axis.grid(alpha=0.3, which="both")
+figure.tight_layout()
+figure.savefig(out / "decision_time.png", dpi=110)
