@@ -12,27 +12,29 @@ import numpy as np
 clone = pathlib.Path(sys.argv[1]).resolve()
 out = pathlib.Path(__file__).resolve().parent
 
+
+def finish(figure, axis, xlabel, ylabel, title, name):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out / name, dpi=110)
+
+
 # COUNTS AGAINST VTEST
 scan = np.loadtxt(clone / "build/model/tt_3/scan.txt", skiprows=1)
 figure, axis = plt.subplots(figsize=(4.5, 3.2))
 axis.plot(scan[:, 0], scan[:, 1], "o-", markersize=3, color="black")
-axis.set_xlabel("VTEST - VREP (mV)")
-axis.set_ylabel("count of 256")
-axis.set_title("make scan SEED=3, model at tt", fontsize=9)
-axis.grid(alpha=0.3)
-figure.tight_layout()
-figure.savefig(out / "scan_counts.png", dpi=110)
+finish(figure, axis, "VTEST - VREP (mV)", "count of 256", "make scan SEED=3, model at tt",
+       "scan_counts.png")
 
 # TRIP AGAINST TRIM CODE
 trips = np.loadtxt(clone / "build/signoff/whaslice/spec/model_dac/tt/trips.txt")
 figure, axis = plt.subplots(figsize=(4.5, 3.2))
 axis.plot(trips[:, 0], trips[:, 1] * 1e3, ".-", markersize=4, color="black")
-axis.set_xlabel("trim code")
-axis.set_ylabel("normal-mode trip on VDET (mV)")
-axis.set_title("model with block-run parameters, tt, no mismatch", fontsize=9)
-axis.grid(alpha=0.3)
-figure.tight_layout()
-figure.savefig(out / "trim_trips.png", dpi=110)
+finish(figure, axis, "trim code", "normal-mode trip on VDET (mV)",
+       "model with block-run parameters, tt, no mismatch", "trim_trips.png")
 
 # DECISION TIME AGAINST PULSE LEVEL
 levels = []
@@ -49,10 +51,6 @@ figure, axis = plt.subplots(figsize=(4.5, 3.2))
 axis.semilogx(levels, bit1, "o-", label="bit 1", color="black")
 axis.semilogx(levels, bit0, "s--", label="bit 0", color="gray")
 axis.axhline(2.5, color="tab:red", linewidth=0.8)
-axis.set_xlabel("pulse amplitude (mV)")
-axis.set_ylabel("DOUT after WIN_L falls (ns)")
-axis.set_title("ss_cold, -40 C, extracted core, trimmed", fontsize=9)
 axis.legend(fontsize=8)
-axis.grid(alpha=0.3, which="both")
-figure.tight_layout()
-figure.savefig(out / "decision_time.png", dpi=110)
+finish(figure, axis, "pulse amplitude (mV)", "DOUT after WIN_L falls (ns)",
+       "ss_cold, -40 C, extracted core, trimmed", "decision_time.png")

@@ -7,14 +7,6 @@ proc usage {} {
     exit 2
 }
 
-proc figure {name value} {
-    puts [format "%s = %s" $name $value]
-}
-
-proc millivolts {value} {
-    format %.4f [expr {$value * 1e3}]
-}
-
 # Compiles a testbench around the model into the run folder and runs it,
 # returning its output. Any failure of either is an error.
 proc model_run {bench arguments} {
@@ -78,9 +70,9 @@ proc band_edges {centre} {
 proc print_parameters {parameters} {
     dict for {name value} $parameters {
         if {[string match gain* $name] || $name eq "path_test"} {
-            figure $name [format %.5f $value]
+            search::figure $name [format %.5f $value]
         } else {
-            figure ${name}_mv [millivolts $value]
+            search::figure ${name}_mv [search::millivolts $value]
         }
     }
 }
@@ -144,15 +136,15 @@ set status [catch {
 
             print_parameters $parameters
             dict with measured comparator {
-                figure comparator_trip_mv [millivolts $trip]
-                figure comparator_after_one_mv [millivolts $after_one]
-                figure comparator_after_zero_mv [millivolts $after_zero]
+                search::figure comparator_trip_mv [search::millivolts $trip]
+                search::figure comparator_after_one_mv [search::millivolts $after_one]
+                search::figure comparator_after_zero_mv [search::millivolts $after_zero]
             }
-            figure trip_model_mv [millivolts $trip_model]
-            figure band_low_mv [millivolts [lindex $edges 0]]
-            figure band_high_mv [millivolts [lindex $edges 1]]
-            figure trip_spice_mv [millivolts $trip_spice]
-            figure trip_error_mv [millivolts [expr {abs($trip_model - $trip_spice)}]]
+            search::figure trip_model_mv [search::millivolts $trip_model]
+            search::figure band_low_mv [search::millivolts [lindex $edges 0]]
+            search::figure band_high_mv [search::millivolts [lindex $edges 1]]
+            search::figure trip_spice_mv [search::millivolts $trip_spice]
+            search::figure trip_error_mv [search::millivolts [expr {abs($trip_model - $trip_spice)}]]
         }
         dac {
             # TRIM STEPS
@@ -170,11 +162,11 @@ set status [catch {
             set steps [params::trim_steps [lmap code [lsort -integer [dict keys $trips]] {dict get $trips $code}]]
             print_parameters [dict filter $parameters key weight* gain_early]
             dict with steps {
-                figure lsb_mv [millivolts $lsb]
-                figure largest_step_mv [millivolts $largest]
-                figure smallest_step_mv [millivolts $smallest]
-                figure step_31_32_lsb [format %.4f $step_31_32]
-                figure half_span_mv [millivolts $half_span]
+                search::figure lsb_mv [search::millivolts $lsb]
+                search::figure largest_step_mv [search::millivolts $largest]
+                search::figure smallest_step_mv [search::millivolts $smallest]
+                search::figure step_31_32_lsb [format %.4f $step_31_32]
+                search::figure half_span_mv [search::millivolts $half_span]
             }
         }
         ber {
@@ -197,14 +189,14 @@ set status [catch {
                     error "ber_tb printed no count: $output"
                 }
                 set rate [expr {double($errors) / $frames}]
-                figure [expr {$sign > 0 ? "ber_offset_plus" : "ber_offset_minus"}] [format %.3e $rate]
+                search::figure [expr {$sign > 0 ? "ber_offset_plus" : "ber_offset_minus"}] [format %.3e $rate]
                 set worst [expr {max($worst, $rate)}]
             }
-            figure gain_early [format %.5f [dict get $parameters gain_early]]
-            figure gain_late [format %.5f [dict get $parameters gain_late]]
-            figure noise_rms_uv [format %.1f [dict get $noise window_rms_uv]]
-            figure frames $frames
-            figure ber [format %.3e $worst]
+            search::figure gain_early [format %.5f [dict get $parameters gain_early]]
+            search::figure gain_late [format %.5f [dict get $parameters gain_late]]
+            search::figure noise_rms_uv [format %.1f [dict get $noise window_rms_uv]]
+            search::figure frames $frames
+            search::figure ber [format %.3e $worst]
         }
         params {
             # ALL PARAMETERS
@@ -215,8 +207,8 @@ set status [catch {
                                 [dict create noise_rms [expr {[dict get $noise window_rms_uv] * 1e-6}]]]
             params::write $parameter_file $parameters
             print_parameters $parameters
-            figure comparator_trip_mv [millivolts [dict get $measured comparator trip]]
-            figure parameter_file $parameter_file
+            search::figure comparator_trip_mv [search::millivolts [dict get $measured comparator trip]]
+            search::figure parameter_file $parameter_file
         }
     }
 } message]

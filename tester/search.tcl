@@ -21,6 +21,16 @@ namespace eval search {
     variable options {}
 }
 
+# FIGURES
+# One line a figure, as sign-off reads them
+proc search::figure {name value} {
+    puts [format "%s = %s" $name $value]
+}
+
+proc search::millivolts {value} {
+    format %.4f [expr {$value * 1e3}]
+}
+
 # COUNT FILE
 
 # A count file reads, line by line:

@@ -7,14 +7,6 @@ proc usage {} {
     exit 2
 }
 
-proc figure {name value} {
-    puts [format "%s = %s" $name $value]
-}
-
-proc millivolts {value} {
-    format %.4f [expr {$value * 1e3}]
-}
-
 # OPTIONS
 set root [file dirname $here]
 set decode 0
@@ -120,17 +112,17 @@ if {$status} {
 
 # DECISION
 if {$decision} {
-    figure code $code_sar
+    search::figure code $code_sar
     dict for {amplitude times} $decided {
         set suffix [expr {[llength $amplitudes] > 1 ? "_$amplitude" : ""}]
         dict with times {
-            figure delay_bit1${suffix}_ns [format %.4f $delay_bit1]
-            figure delay_bit0${suffix}_ns [format %.4f $delay_bit0]
-            figure delay${suffix}_ns [format %.4f $delay]
+            search::figure delay_bit1${suffix}_ns [format %.4f $delay_bit1]
+            search::figure delay_bit0${suffix}_ns [format %.4f $delay_bit0]
+            search::figure delay${suffix}_ns [format %.4f $delay]
         }
     }
-    figure steps [llength $search::steps]
-    figure cpu_s [format %.1f $cpu_total]
+    search::figure steps [llength $search::steps]
+    search::figure cpu_s [format %.1f $cpu_total]
     exit 0
 }
 
@@ -145,25 +137,25 @@ foreach warning [dict get $result warnings] {
     puts stderr "warning: $warning"
 }
 dict with result {
-    figure code $code
-    figure offset_before_signed_mv [millivolts $offset_before]
-    figure offset_before_mv [millivolts [expr {abs($offset_before)}]]
-    figure offset_test_mv [millivolts $trip_test]
-    figure offset_test_tester_mv [millivolts $trip_test_tester]
-    figure test_path_gain [format %.4f $gain]
-    figure offset_normal_mv [millivolts $trip_normal]
-    figure offset_after_mv [millivolts $offset_after]
+    search::figure code $code
+    search::figure offset_before_signed_mv [search::millivolts $offset_before]
+    search::figure offset_before_mv [search::millivolts [expr {abs($offset_before)}]]
+    search::figure offset_test_mv [search::millivolts $trip_test]
+    search::figure offset_test_tester_mv [search::millivolts $trip_test_tester]
+    search::figure test_path_gain [format %.4f $gain]
+    search::figure offset_normal_mv [search::millivolts $trip_normal]
+    search::figure offset_after_mv [search::millivolts $offset_after]
 }
-figure steps [llength $search::steps]
-figure cpu_s [format %.1f $cpu_total]
+search::figure steps [llength $search::steps]
+search::figure cpu_s [format %.1f $cpu_total]
 if {$decode} {
-    figure bit_errors [dict get $decoded bit_errors]
+    search::figure bit_errors [dict get $decoded bit_errors]
 }
 if {$drift} {
     set worst 0.0
     dict for {condition trip} $drifted {
-        figure offset_${condition}_mv [millivolts $trip]
+        search::figure offset_${condition}_mv [search::millivolts $trip]
         set worst [expr {max($worst, abs($trip))}]
     }
-    figure offset_drift_mv [millivolts $worst]
+    search::figure offset_drift_mv [search::millivolts $worst]
 }

@@ -101,17 +101,19 @@ test steps-1.4 {a short list of trips fails} -body {
 } -returnCodes error -result {63 trip points, 64 expected}
 
 # SLICE WITH THE BENCH SOURCE
-test injected-1.1 {the current source goes in after every device of the slice} -body {
+test injected-1.1 {the current sources go in after every device of the slice} -body {
     set path [makeFile {} injected.spice]
     params::injected_slice [file join $root spice whaslice.spice] $path
     set in [open $path]
     set lines [split [read $in] \n]
     close $in
-    set source [lsearch -regexp $lines {^Iinject INTE INTL }]
+    set previous [lsearch -regexp $lines {^Iprevious INTE INTL .* 3\.6n }]
+    set source [lsearch -regexp $lines {^Iinject INTE INTL .* 13\.6n }]
     set last_device [lindex [lsearch -all -regexp $lines {^[xXcC]}] end]
     set ends [lsearch -regexp $lines {^\.ends}]
-    list [expr {$source > $last_device}] [expr {$source < $ends}] [lindex $lines 0]
-} -result {1 1 {.param inject=0}}
+    list [expr {$previous > $last_device}] [expr {$source > $last_device}] [expr {$source < $ends}] \
+        [lindex $lines 0]
+} -result {1 1 1 {.param inject=0 previous=0}}
 
 test injected-1.2 {a slice without .ends fails} -body {
     set broken [makeFile ".subckt whaslice VDD VSS\nR1 VDD VSS 1k\n" broken.spice]

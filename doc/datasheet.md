@@ -134,6 +134,74 @@ reference were changed (the frames deck, drawn by plot_frames.py in this
 folder; not redrawn since). The integrator difference swings by tens of millivolts while the
 switches move, and settles to about 2 mV of the right sign before the strobe.
 
+## Test-mode counter
+
+The counter (rtl/whaslice_counter.sv) samples DOUT at each rise of WIN_E,
+counts the ones over 8 or 256 strobes, then freezes its 9-bit count and
+raises DONE. The tester then reads the count on SDO with SCLK. The count is
+static while DONE is high, so the read-out needs no synchroniser and WIN_E
+may stop. Each sample is the decision of the strobe before it, so the first
+count after a release of RST_N holds the decision of the frame in which the
+release fell.
+
+| Pin | Direction | Function |
+|---|---|---|
+| WIN_E | in | frame clock, DOUT is sampled on its rise |
+| DOUT | in | slice decision |
+| LONG | in | count length, 0 for 8 strobes and 1 for 256, held during a count |
+| SCLK | in | read-out clock, each rise moves SDO to the next lower bit, ignored while DONE is low |
+| RST_N | in | asynchronous reset, active low, clears the count, DONE and the read-out position |
+| DONE | out | high from the last counted WIN_E rise until RST_N |
+| SDO | out | the 9-bit count, MSB first, low while DONE is low and after the ninth bit |
+
+A count is read as follows:
+
+1. Set LONG, pulse RST_N low and release it away from a WIN_E rise.
+2. Run frames. DONE rises on the 8th (or 256th) WIN_E rise after the release.
+3. SDO carries bit 8 once DONE is high. Read it, raise SCLK, read bit 7, and
+   so on. Eight SCLK rises read all nine bits.
+4. Start the next count with RST_N.
+
+The tester must start SCLK only once it has seen DONE high, because a rise
+close to the DONE rise may skip the MSB. The reset release is not
+synchronised, so it must keep 5 ns from the WIN_E and SCLK edges. The flow
+times WIN_E at 100 MHz and SCLK at 25 MHz (doc/flow.md).
+
+## Real-number model
+
+The model (model/whaslice_model.sv) decides each frame from the window
+difference in the specification's unit, late less early, referred to a DC
+level on VDET during the early window:
+
+    d = (g_L / g_E) v_L - (TEST_EN ? p_T v_T : v_E) + V_os + (TEST_EN ? V_m : 0)
+        + sum over b of w_b (c_b - m_b) + n,   DOUT = (d > 0)
+
+where v_E and v_L are the VDET levels over the early and late windows, v_T
+the VTEST level, c_b the trim bits and m_b those of code 32, and n a seeded
+Gaussian sample. A pulse of amplitude A counts as 0.537 A held over its
+window.
+
+| Parameter | Meaning | Block run |
+|---|---|---|
+| g_E, g_L | integrator difference per volt of a level in the early or late window | a 1 mV level on VDET in each window |
+| p_T | VTEST gain against VDET | a 1 mV level on VTEST in test mode |
+| V_os | untrimmed offset at code 32, normal mode | the zero-input integrator difference less the comparator trip |
+| V_m | test mode against normal mode at zero input | the zero-input difference in test mode |
+| w_0 to w_5 | trim step of each bit | each bit of code 32 turned over |
+| n | noise of the window difference | the .noise estimate |
+
+The block runs are made by model/params.tcl at the corner and seed of the
+bench, in the slice's own netlist with a current source between the
+integrator nodes added after every device, so that the mismatch draws keep
+their order. The integrator difference is read where the comparator's clock
+rises, because the DAC sinks until RST rises. The comparator trip is found
+with the integrating capacitors in place, by bisecting charge moved between
+them, once after a decision of 1 and once after a 0, because the comparator
+leans against its previous decision near its trip. No parameter comes from
+the slice's own trip point. `make model CORNER=tt SEED=3` prints the
+parameters and `make scan SEED=3 VTEST=-8m:8m:0.25m` steps the test pin on
+the model through the counter's read-out.
+
 ## Changes from the plan
 
 The figures in this list come from single bench runs on the schematic or on the extracted core, as each says, each named in its failure note under doc/failures.
