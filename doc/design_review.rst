@@ -91,10 +91,13 @@ names.
        same seed in the slice, because ngspice draws in the order in which
        devices are expanded.
      - serious
-     - The model's seeded block measurements will run inside the full slice
-       netlist with its device order unchanged, adding only sources and
-       probes, and no model parameter will come from the slice's trip point.
-     - Not built yet. The model and its rule stand in signoff/pending.
+     - The model's seeded block measurements run inside the full slice
+       netlist with its device order unchanged, adding only current sources
+       after every device and probes, and no model parameter comes from the
+       slice's trip point (model/params.tcl).
+     - model_agreement on three seeds at tt (bench model), and the test
+       injected-1.1 of tests/model.test, which checks that the sources follow
+       every device of the slice.
    * - S2
      - With standard PMOS the mirror's diode-side node sits at
        VDD - abs(Vgs), 0.55 to 0.76 V at ss_cold, which starves the NMOS
