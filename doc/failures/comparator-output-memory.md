@@ -26,8 +26,13 @@ falls. The StrongARM's output nodes do not: the clock edge lifts both about
 moment changes by 1.2 mV with the state of the SR latch. That imbalance
 starts the regeneration, so the previous decision shifts the trip.
 
-Not fixed yet. The next step is a comparator bench on the extracted cell
-that finds which capacitance of on and op follows the latch state (the
-set and reset inverters' inputs or the wiring beside q and q_b), and then
-a buffer between the StrongARM and the latch, or precharge devices that
-hold on and op until the tail conducts.
+The nodes agree to 20 uV until the clock starts to rise. While it rises,
+the set and reset nodes behind the StrongARM's output inverters step up by
+20 to 30 mV, and the step of set less that of reset is 0.9 mV after a 1 and
+2.4 mV after a 0. The latch's input devices load set and reset by amounts
+that follow the latch state, and the inverters' gate-drain capacitance
+couples the unequal steps back into on and op.
+
+Not fixed yet. The next step is a second buffer stage between the StrongARM
+and the SR latch, so that on and op see loads that do not follow the latch
+state, checked on the extracted comparator with the same eight-frame run.
