@@ -42,10 +42,11 @@ proc model_trips {parameters mode {code ""}} {
 }
 
 # TRANSISTORS' TRIP
-# Near its trip the slice alternates its decisions, so an 8-strobe count reads
-# 4 over a band of levels. Its two edges are bisected, one with a count of 4
-# taken as mostly ones and one as mostly zeros, in a bracket about the
+# Near its trip the slice alternates its decisions, so a count reads half its
+# strobes over a band of levels. Its two edges are bisected, one with a half
+# count taken as mostly ones and one as mostly zeros, in a bracket about the
 # model's trip that moves by its own width when the edge lies beyond it.
+# Counts of 4 strobes show the alternation as well as counts of 8.
 proc count_as {ones_at_half phase mode code level} {
     set ones [search::spice_measure $phase $mode $code $level]
     if {2 * $ones == $search::strobes} {
@@ -55,16 +56,19 @@ proc count_as {ones_at_half phase mode code level} {
 }
 
 proc band_edges {centre} {
-    set edges {}
-    foreach {phase ones_at_half} {band_low 0 band_high 1} {
-        set at [search::bisect [list count_as $ones_at_half] $phase test 32 $centre \
-                    [expr {32 * $search::resolution}]]
-        if {[dict get $at pinned] ne "none"} {
+    set search::strobes 4
+    set low [search::bisect [list count_as 0] band_low test 32 $centre [expr {32 * $search::resolution}]]
+
+    # The band is a few tenths of a millivolt wide at most
+    set reach [expr {16 * $search::resolution}]
+    set high [search::bisect [list count_as 1] band_high test 32 \
+                  [expr {[dict get $low trip] + $reach}] $reach]
+    foreach edge [list $low $high] {
+        if {[dict get $edge pinned] ne "none"} {
             error "the transistors' trip lies beyond its bracket and its last move"
         }
-        lappend edges [dict get $at trip]
     }
-    return $edges
+    list [dict get $low trip] [dict get $high trip]
 }
 
 proc print_parameters {parameters} {

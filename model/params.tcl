@@ -3,8 +3,8 @@ source [file join [file dirname [info script]] .. tester search.tcl]
 namespace eval params {
     variable level 1e-3           ;# test level of the gain runs
     variable stop 18n             ;# past frame 1's strobe at every corner
-    variable inject_span 6e-6     ;# comparator bracket, about +-45 mV on the integrators
-    variable inject_steps 13
+    variable inject_span 2e-6     ;# comparator bracket, about +-15 mV on the integrators
+    variable inject_steps 11
     variable probe ""
     variable mid_code 32
 }
@@ -117,22 +117,25 @@ proc params::integrator {{cases {early late test_zero test_level bits}}} {
 # either side. DOUT is high when the late node is the higher.
 proc params::comparator {} {
     variable inject_span
-    set thresholds {}
-    foreach previous [list $inject_span [expr {-$inject_span}]] {
-        lappend thresholds [threshold $previous]
-    }
-    lassign $thresholds after_one after_zero
+    variable inject_steps
+    set after_one [threshold $inject_span 0.0 [expr {$inject_span / 2}] $inject_steps]
+
+    # The second threshold lies within a few millivolts of the first
+    set after_zero [threshold [expr {-$inject_span}] [dict get $after_one inject] \
+                        [expr {$inject_span / 8}] [expr {$inject_steps - 2}]]
+    set after_one [dict get $after_one difference]
+    set after_zero [dict get $after_zero difference]
     dict create trip [expr {($after_one + $after_zero) / 2}] after_one $after_one after_zero $after_zero
 }
 
-proc params::threshold {previous} {
-    variable inject_span
-    variable inject_steps
-    set low [expr {-$inject_span / 2}]
-    set high [expr {$inject_span / 2}]
+# Bisects the charge moved in frame 1 after the given charge in frame 0, and
+# returns the injected current and the integrator difference at the trip.
+proc params::threshold {previous centre half_span steps} {
+    set low [expr {$centre - $half_span}]
+    set high [expr {$centre + $half_span}]
     set below ""
     set above ""
-    for {set i 0} {$i < $inject_steps} {incr i} {
+    for {set i 0} {$i < $steps} {incr i} {
         set inject [expr {($low + $high) / 2}]
         set parameters [dict create code 32 test_en 0 pulses 0 vtest 0.0 level 0.0 \
                             level_late 0.0 inject $inject previous $previous]
@@ -146,9 +149,9 @@ proc params::threshold {previous} {
         }
     }
     if {$below eq "" || $above eq ""} {
-        error "the comparator trip lies beyond +-[expr {$inject_span / 2}] A of injected current"
+        error "the comparator trip lies beyond [format %.3g $centre] +- [format %.3g $half_span] A of injected current"
     }
-    expr {($below + $above) / 2}
+    dict create inject [expr {($low + $high) / 2}] difference [expr {($below + $above) / 2}]
 }
 
 # MODEL PARAMETERS

@@ -492,17 +492,18 @@ proc search::spice_condition {name value} {
     }
 }
 
-# One count of 8 decisions, written to the step log
+# One count of the search's strobes, written to the step log
 proc search::spice_measure {phase mode code level} {
     variable steps
     variable step_log
     variable tstep
+    variable strobes
     set test_en [expr {$mode eq "test" ? 1 : 0}]
     set parameters [dict create code $code test_en $test_en pulses 0 \
                         vtest [expr {$test_en ? $level : 0.0}] \
                         level [expr {$test_en ? 0.0 : $level}]]
     set start [cpu]
-    set count [run_frames $parameters 8 $tstep]
+    set count [run_frames $parameters $strobes $tstep]
     set cpu [expr {[cpu] - $start}]
     set ones [dict get $count ones]
     lappend steps [dict create phase $phase mode $mode code $code level $level ones $ones cpu $cpu]
