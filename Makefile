@@ -148,7 +148,9 @@ CORE ?= extracted
 MODEL_NETLIST := $(if $(filter schematic,$(CORE)),build/spice/cells.spice,build/spice/cells_extracted.spice)
 SCAN_SEED := $(if $(filter command line environment,$(origin SEED)),$(SEED))
 
-build/spice/cells_extracted.spice: build/xschem/bias.spice build/xschem/trimdac.spice build/xschem/testmux.spice build/extracted/whaslice_core.spice
+# The noise estimate runs the transconductor and the comparator on their own
+# schematics, so both go in beside the extracted core.
+build/spice/cells_extracted.spice: build/xschem/bias.spice build/xschem/trimdac.spice build/xschem/testmux.spice build/xschem/ota.spice build/xschem/comparator.spice build/extracted/whaslice_core.spice
 	@mkdir -p build/spice
 	cat $^ > $@
 
