@@ -177,9 +177,9 @@ set status [catch {
             # BIT ERROR RATE
             # 2.5 mV pulses, the noise estimate, and 0.2 mV of offset of
             # either sign, which the trim leaves at most. The larger rate stands.
-            set measured [params::measure $deck_files $run_dir {early late} 0]
             set noise [noise::run [dict get $deck_files header] [dict get $deck_files netlist] \
                            [file join $run_dir noise]]
+            set measured [params::measure $deck_files $run_dir {early late} 0]
             set noise_rms [expr {[dict get $noise window_rms_uv] * 1e-6}]
             set parameters [dict merge [dict get $measured parameters] [dict create noise_rms $noise_rms]]
             set worst 0.0
@@ -204,9 +204,9 @@ set status [catch {
         }
         params {
             # ALL PARAMETERS
-            set measured [params::measure $deck_files $run_dir]
             set noise [noise::run [dict get $deck_files header] [dict get $deck_files netlist] \
                            [file join $run_dir noise]]
+            set measured [params::measure $deck_files $run_dir]
             set parameters [dict merge [dict get $measured parameters] \
                                 [dict create noise_rms [expr {[dict get $noise window_rms_uv] * 1e-6}]]]
             params::write $parameter_file $parameters
