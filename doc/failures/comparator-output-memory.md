@@ -33,6 +33,14 @@ the set and reset nodes behind the StrongARM's output inverters step up by
 that follow the latch state, and the inverters' gate-drain capacitance
 couples the unequal steps back into on and op.
 
-Not fixed yet. The next step is a second buffer stage between the StrongARM
-and the SR latch, so that on and op see loads that do not follow the latch
-state, checked on the extracted comparator with the same eight-frame run.
+A buffer of two inverters between the set and reset inverters and the
+latch, added by hand to a copy of the extracted netlist (seed 1, tt), moved
+the two thresholds from -2.894 and -3.089 mV to -2.891 and -3.062 mV at the
+integrators, so their spread fell only from 0.195 to 0.171 mV. The latch's
+load on set and reset is therefore not the main path, and the buffer was not
+kept.
+
+Not fixed yet. The next step is a comparator bench on the extracted cell
+alone, with the latch state set by hand, that switches off one coupling at a
+time (the wiring between on, op and the latch nodes, the clock's coupling
+into on and op) until the threshold no longer follows the previous decision.
