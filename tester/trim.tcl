@@ -78,6 +78,10 @@ set status [catch {
         set decoded [search::spice_decode [dict get $result code]]
     }
     if {$drift} {
+        # The re-measured trips are a record, not a tester's step, so they
+        # count 4 strobes, which show the alternation near the trip as well
+        # as 8 do, in 6 frames instead of 10.
+        set search::strobes 4
         set drifted [search::drift search::spice_measure search::spice_condition $result $nominal]
     }
     set cpu_total [search::cpu]
