@@ -28,27 +28,28 @@ bisection (signoff/pending, comparator_memory).
 
 ## Model, counter and flow benches
 
-The figures come from the clean-clone run of `.ci/run` on commit 00e5ea4
+The figures come from the clean-clone run of `.ci/run` on commit 92cf914
 (2026-12-21, extracted core, eight cores shared by all benches). Each is the
 wall time of its run folder, from its first file to its last, with one
 thread a run.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| model (block runs, comparator thresholds, band edges of the transistors' trip) | three seeds at tt | 384 to 395 s, of which 185 to 195 s are the 11 band steps of 4 strobes |
-| model_dac (bit weights, 64 model trips) | three corners and six seeds | 38 to 52 s |
-| model_ber (noise estimate, gains, 200 000 model frames) | three corners | 25 to 31 s |
-| cosim (slice in test mode with the counter in Icarus, 162 ns) | three corners | 98 to 107 s |
-| flow (stock OpenROAD flow and two timing sessions) | one | 91 s |
+| model (block runs, comparator thresholds, band edges of the transistors' trip) | three seeds at tt | 307 to 332 s, of which 143 to 159 s are the 11 band steps of 4 strobes |
+| model_dac (bit weights, 64 model trips) | three corners and six seeds | 36 to 41 s |
+| model_ber (noise estimate, gains, 200 000 model frames) | three corners | 22 to 25 s |
+| cosim (slice in test mode with the counter in Icarus, 162 ns) | three corners | 88 to 92 s |
+| flow (stock OpenROAD flow and two timing sessions) | one | 77 s |
 | logic (two counter benches and the reset test in Icarus) | one | a few seconds |
-| trim_drift (search and four re-measured trips) | tt | 830 s |
+| trim_drift (search and four re-measured trips of 4 strobes) | tt | 539 s |
 
-The drift search runs at typical alone, where the part is trimmed, and the
-model bench reads its band edges from counts of 4 strobes, which show the
-alternation as well as counts of 8 and take 14 s a step against 25 s. With
-both, the whole run took 1897 s of wall time and 11914 s of user CPU, about
-100 minutes on two cores. The run before them (commit a42742d) took 2277 s
-and 15084 s.
+The drift search runs at typical alone, where the part is trimmed. The model
+bench and the drift record read their bisections from counts of 4 strobes,
+which show the alternation near the trip as well as counts of 8, at about
+14 s a step against 25 s. The whole run took 1392 s of wall time and 9794 s
+of user CPU, about 82 minutes on two cores. The first run with the model,
+the counter and the flow (commit a42742d), with the drift search at every
+corner and 8-strobe counts, took 2277 s and 15084 s.
 
 ## Measured on the schematic
 
