@@ -118,7 +118,7 @@ The configuration of the drawn core (signoff/whaslice_core.toml) times the decis
 ![256-strobe counts against VTEST](scan_counts.png)
 
 `make scan SEED=3 VTEST=-8m:8m:0.25m` in the clone of the sign-off run
-(commit 00e5ea4) steps the test pin on the model at tt, seed 3, with its
+(commit 92cf914) steps the test pin on the model at tt, seed 3, with its
 noise on, and reads each 256-strobe count through the counter's serial
 read-out. The model's parameters came from block runs on the slice with the
 extracted core (`make model`): untrimmed offset 1.10 mV, test-path gain

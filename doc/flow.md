@@ -81,7 +81,7 @@ included. The figures are the worse of the two corners.
 ## Results
 
 These figures come from the routed layout, from the bench flow in the
-clean-clone run of `.ci/run` on commit 00e5ea4, after DOUT was made the
+clean-clone run of `.ci/run` on commit 92cf914, after DOUT was made the
 count's enable rather than the carry into its adder chain. `make flow` by
 hand gave the same figures.
 
@@ -98,7 +98,7 @@ layout (flow files of commit f3745b2) had 0.473 ns of setup slack at the
 slow corner, because DOUT arrives 4.6 ns into the frame and then crossed the
 whole chain. As the count's enable it drives one multiplexer level.
 
-The flow took 91 s of wall time in that run, and 104 s of wall time and
+The flow took 77 s of wall time in that run, and 104 s of wall time and
 97 s of CPU time by hand with NUM_CORES = 2. Detailed routing is the longest step. ORFS's KLayout DRC deck
 asks for four threads; it ran in about 10 s on one core's worth of CPU.
 
