@@ -100,19 +100,18 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     }
 }
 if {$mode eq ""} usage
-lassign $positional corner seed
-if {$corner eq ""} { set corner tt }
-if {$seed eq ""} { set seed 0 }
 
 # MODELS, NETLIST AND RUN FOLDER
-if {[catch {corner::files $corner $seed $run_dir $netlist [file join $root build model ${corner}_$seed]} files]} {
+if {[catch {corner::files $positional $run_dir $netlist [file join $root build model]} files]} {
     puts stderr $files
     exit 2
 }
-set run_dir [dict get $files dir]
-set deck_files [dict create header [dict get $files header] netlist [dict get $files netlist] \
+dict with files {
+    set run_dir $dir
+}
+set deck_files [dict create header $header netlist $netlist \
                     slice [file join $root spice whaslice.spice] cells [corner::cell_library] \
-                    fixture [file join $root benches tester.inc] vdd [dict get $files vdd]]
+                    fixture [file join $root benches tester.inc] vdd $vdd]
 if {![info exists env(SIGNOFF_TEMP)]} {
     set env(SIGNOFF_TEMP) [dict get [corner::get $corner] temp]
 }

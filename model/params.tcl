@@ -43,9 +43,9 @@ proc params::injected_slice {slice path} {
 }
 
 # INTEGRATOR DIFFERENCE
-# Frame 1's integrators, late less early, in microvolts so that echo keeps
-# its digits, read where the comparator's clock
+# Frame 1's integrators, late less early, read where the comparator's clock
 # rises through half the supply, which is where the comparator takes them.
+# ngspice echoes the difference in microvolts, so that it keeps its digits.
 # The DAC sinks until RST rises, so a fixed read time would move the weights.
 # With decision set, the run goes on to the WIN_E rise after frame 1 and
 # also returns frame 1's decision as the counter takes it.
@@ -81,13 +81,19 @@ proc params::difference {parameters {decision 0}} {
     error "no integrator difference in the output of ngspice"
 }
 
+# Zero input at the mid code in normal mode, the state every block run starts from
+proc params::base {} {
+    variable mid_code
+    dict create code $mid_code test_en 0 pulses 0 vtest 0.0 level 0.0 level_late 0.0
+}
+
 # Integrator runs at zero input, at a level in each window and on VTEST, and
 # with each trim bit of the mid code turned over. Cases name the runs wanted
 # beyond the zero-input one.
 proc params::integrator {{cases {early late test_zero test_level bits}}} {
     variable level
     variable mid_code
-    set base [dict create code $mid_code test_en 0 pulses 0 vtest 0.0 level 0.0 level_late 0.0]
+    set base [base]
     set changes [dict create early [list level $level] late [list level_late $level] \
                      test_zero [list test_en 1] test_level [list test_en 1 vtest $level]]
     for {set bit 0} {$bit < 6} {incr bit} {
@@ -137,8 +143,7 @@ proc params::threshold {previous centre half_span steps} {
     set above ""
     for {set i 0} {$i < $steps} {incr i} {
         set inject [expr {($low + $high) / 2}]
-        set parameters [dict create code 32 test_en 0 pulses 0 vtest 0.0 level 0.0 \
-                            level_late 0.0 inject $inject previous $previous]
+        set parameters [dict merge [base] [dict create inject $inject previous $previous]]
         lassign [difference $parameters 1] difference decided
         if {$decided} {
             set high $inject

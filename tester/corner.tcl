@@ -77,13 +77,29 @@ proc corner::header {name {seed 0}} {
     join $lines \n
 }
 
-# Models, netlist and run folder of a script's run. Under signoff the harness
-# supplies the header, the cell netlist, the folder, the corner and the seed;
-# by hand the header is written into the folder and the netlist is the
-# schematic one. A header that sets no supply gets the harness's, as vdd.
-proc corner::files {corner seed dir netlist default_dir} {
+# Models, netlist and run folder of a script's run, from its positional
+# arguments (corner, tt by default, and seed, 0 by default). Under signoff the
+# harness supplies the header, the cell netlist, the folder, the corner and
+# the seed; by hand the header is written into the folder, by default
+# BASE/CORNER_SEED, and the netlist is the schematic one. A header that sets
+# no supply gets the harness's, as vdd.
+proc corner::files {positional dir netlist base} {
+    lassign $positional corner seed
+    if {$corner eq ""} { set corner tt }
+    if {$seed eq ""} { set seed 0 }
     set vdd ""
-    if {[info exists ::env(SIGNOFF_HEADER)]} {
+    set by_hand [expr {![info exists ::env(SIGNOFF_HEADER)]}]
+    if {$by_hand} {
+        if {$dir eq ""} {
+            set dir [file join $base ${corner}_$seed]
+        }
+        set header [file join $dir header.spice]
+        set text [header $corner $seed]
+        if {$netlist eq ""} {
+            variable root
+            set netlist [file join $root build spice cells.spice]
+        }
+    } else {
         set header $::env(SIGNOFF_HEADER)
         set netlist $::env(SIGNOFF_NETLIST)
         set dir $::env(SIGNOFF_DIR)
@@ -95,22 +111,13 @@ proc corner::files {corner seed dir netlist default_dir} {
         if {![regexp -nocase -line {^\s*\.param\s.*\mvdd\s*=} $text] && [info exists ::env(SIGNOFF_VDD)]} {
             set vdd $::env(SIGNOFF_VDD)
         }
-    } else {
-        if {$dir eq ""} {
-            set dir $default_dir
-        }
-        file mkdir $dir
-        set header [file join $dir header.spice]
-        set text [header $corner $seed]
+    }
+    file mkdir $dir
+    if {$by_hand} {
         set out [open $header w]
         puts $out $text
         close $out
-        if {$netlist eq ""} {
-            variable root
-            set netlist [file join $root build spice cells.spice]
-        }
     }
-    file mkdir $dir
     dict create corner $corner seed $seed header $header netlist $netlist dir $dir vdd $vdd
 }
 

@@ -34,19 +34,15 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         }
     }
 }
-lassign $positional corner seed
-if {$corner eq ""} { set corner tt }
-if {$seed eq ""} { set seed 0 }
 
 # MODELS, NETLIST AND RUN FOLDER
-if {[catch {corner::files $corner $seed $run_dir $netlist [file join $root build trim ${corner}_$seed]} files]} {
+if {[catch {corner::files $positional $run_dir $netlist [file join $root build trim]} files]} {
     puts stderr $files
     exit 2
 }
 dict with files {
     set run_dir $dir
 }
-file mkdir $run_dir
 set cells [corner::cell_library]
 
 # Supply and temperature of the trim, which the drift run returns to
