@@ -115,6 +115,10 @@ The configuration of the drawn core (signoff/whaslice_core.toml) times the decis
 
 ## Curves
 
+The curves are drawn by plot_datasheet.py in this folder from the clone of
+the sign-off run named below, after `make scan` and `make decision-sweep` in
+that clone.
+
 ![256-strobe counts against VTEST](scan_counts.png)
 
 `make scan SEED=3 VTEST=-8m:8m:0.25m` in the clone of the sign-off run
