@@ -58,7 +58,7 @@ its channel charge with a held input.
 
 ## Characteristics
 
-Every figure below comes from the clean-clone run of `.ci/run` of 2026-12-21 on commit 92cf914, which ran `signoff run` on signoff/whaslice.toml and signoff/whaslice_core.toml at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 85 C) and, where a row says so, on six mismatch seeds at tt or at other supplies or temperatures. The slice's benches ran on the extracted core (transconductor, window switches, capacitor array and comparator, drawn in Magic and extracted with capacitance only) with the bias, the trim DAC and the test mux on their schematics; the table's status column calls that the schematic, because those three blocks have no layout yet. The block benches switch_ron and ota_dc, and the noise estimate's transconductor and comparator terms, run the blocks' schematics. The model rows (model_agreement's model side, model_ber, trim_monotonic and trim_step) come from the real-number model, whose parameters the same run measured in block runs on the slice with the extracted core at the row's corner and seed; model_agreement's transistor side is the slice itself. The logic rows come from the counter's RTL in Icarus, the flow rows from the counter's routed layout (OpenROAD, sky130hd), and the cosim rows from the RTL co-simulated with the slice. Both configurations ended SIGNOFF OPEN: every row that is missed or not built stands in signoff/pending with its reason. Only a last line of SIGNOFF PASS is signed off. The run took 1392 s of wall time and 9794 s of user CPU (52 s of system CPU) on eight cores, about 82 minutes on two.
+Every figure below comes from the clean-clone run of `.ci/run` of 2026-12-21 on commit 8752f0a, which ran `signoff run` on signoff/whaslice.toml and signoff/whaslice_core.toml at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 85 C) and, where a row says so, on six mismatch seeds at tt or at other supplies or temperatures. The slice's benches ran on the extracted core (transconductor, window switches, capacitor array and comparator, drawn in Magic and extracted with capacitance only) with the bias, the trim DAC and the test mux on their schematics; the table's status column calls that the schematic, because those three blocks have no layout yet. The block benches switch_ron and ota_dc, and the noise estimate's transconductor and comparator terms, run the blocks' schematics. The model rows (model_agreement's model side, model_ber, trim_monotonic and trim_step) come from the real-number model, whose parameters the same run measured in block runs on the slice with the extracted core at the row's corner and seed; model_agreement's transistor side is the slice itself. The logic rows come from the counter's RTL in Icarus, the flow rows from the counter's routed layout (OpenROAD, sky130hd), and the cosim rows from the RTL co-simulated with the slice. Both configurations ended SIGNOFF OPEN: every row that is missed or not built stands in signoff/pending with its reason. Only a last line of SIGNOFF PASS is signed off. The run took 1327 s of wall time and 9146 s of user CPU (46 s of system CPU) on eight cores, about 77 minutes on two.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
