@@ -186,11 +186,6 @@ proc search::pick {first first_trip second second_trip} {
     list $first $first_trip
 }
 
-# The larger magnitude of a code's test-mode and normal-mode trip points
-proc search::worst {trip_test trip_normal} {
-    expr {max(abs($trip_test), abs($trip_normal))}
-}
-
 proc search::trim {measure} {
     variable lsb
     variable lsb_max
@@ -238,59 +233,28 @@ proc search::trim {measure} {
     }
     set offset_before [dict get $before trip]
 
+    # PICK FROM THE TEST-MODE TRIPS
+    # Production has no normal-mode bisections, so the code kept is the one of
+    # smaller test-mode magnitude, the SAR code on a tie.
     lassign [pick $code_sar $trip_sar $neighbour $trip_neighbour] code trip_test
-    if {$code == $code_sar} {
-        lassign [list $neighbour $trip_neighbour] other trip_other
-    } else {
-        lassign [list $code_sar $trip_sar] other trip_other
-    }
 
-    # NORMAL-MODE TRIPS AT BOTH CODES
-    # The test-mode trips are in tester units. The step between the two codes
-    # in normal mode over the same step in test mode is the test-path gain,
-    # which refers the trimmed test-mode trip to VDET. One step read to 10 uV
-    # at each end gives the gain to a few percent, too coarse for the
-    # untrimmed trip, which stays in tester units. At the end of the range
-    # there is no second code, and the test-mode trip stays in tester units.
+    # NORMAL-MODE TRIP AT THE CODE KEPT
+    # A record of the bench, not a tester's step
     set normal [bisect $measure normal normal $code $trip_test $lsb]
     set trip_normal [dict get $normal trip]
-    set gain 1.0
-    set checked [list $normal]
-    if {$other ne ""} {
-        set normal_other [bisect $measure normal_other normal $other \
-                              [expr {$trip_normal + $trip_other - $trip_test}] $lsb]
-        lappend checked $normal_other
-        set trip_normal_other [dict get $normal_other trip]
-        set gain [expr {($trip_normal_other - $trip_normal) / ($trip_other - $trip_test)}]
-        if {$gain < 0.3 || $gain > 2.0} {
-            error "test-path gain [format %.3g $gain] from codes $code and $other is out of range"
-        }
 
-        # The other code wins where its larger magnitude is smaller
-        if {[worst [expr {$gain * $trip_other}] $trip_normal_other] < [worst [expr {$gain * $trip_test}] $trip_normal]} {
-            set code $other
-            set trip_test $trip_other
-            set trip_normal $trip_normal_other
-        }
-    }
-
-    set results [list "untrimmed trip" $before "trip at code $code_sar" $at_sar \
-                     "trip at code $neighbour" $at_neighbour]
-    foreach one $checked {
-        lappend results "normal-mode trip" $one
-    }
     set pinned {}
-    foreach {name result} $results {
+    foreach {name result} [list "untrimmed trip" $before "trip at code $code_sar" $at_sar \
+                               "trip at code $neighbour" $at_neighbour "normal-mode trip" $normal] {
         if {[dict get $result pinned] ne "none"} {
             lappend pinned "$name lies beyond its bracket and its last move"
         }
     }
 
-    dict create code $code code_sar $code_sar neighbour $neighbour gain $gain \
+    dict create code $code code_sar $code_sar neighbour $neighbour \
         offset_before $offset_before \
         trip_sar $trip_sar trip_neighbour $trip_neighbour \
-        trip_test [expr {$gain * $trip_test}] trip_test_tester $trip_test trip_normal $trip_normal \
-        offset_after [worst [expr {$gain * $trip_test}] $trip_normal] \
+        trip_test $trip_test trip_normal $trip_normal offset_after [expr {abs($trip_normal)}] \
         lsb_measured $step warnings $warnings pinned $pinned
 }
 

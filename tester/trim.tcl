@@ -140,9 +140,7 @@ dict with result {
     search::figure code $code
     search::figure offset_before_signed_mv [search::millivolts $offset_before]
     search::figure offset_before_mv [search::millivolts [expr {abs($offset_before)}]]
-    search::figure offset_test_mv [search::millivolts $trip_test]
-    search::figure offset_test_tester_mv [search::millivolts $trip_test_tester]
-    search::figure test_path_gain [format %.4f $gain]
+    search::figure offset_test_tester_mv [search::millivolts $trip_test]
     search::figure offset_normal_mv [search::millivolts $trip_normal]
     search::figure offset_after_mv [search::millivolts $offset_after]
 }

@@ -36,7 +36,7 @@ proc run_standin {offset lsb {sign 1} {search_lsb 0.28e-3} {difference 0.0} {gai
 
 # Lists every way the result misses the stand-in's known answer: the best
 # code, the offset before trim to 20 uV, the residual within LSB/2 + 20 uV,
-# 31 steps (6 SAR, 5 for each of four bisections in test mode and two in
+# 26 steps (6 SAR, 5 for each of three bisections in test mode and one in
 # normal mode, less the 4 of the SAR code's bracket that the 5 of its own
 # replace).
 proc misses {result offset lsb} {
@@ -62,7 +62,7 @@ proc misses {result offset lsb} {
             lappend problems "$name [dict get $result $name], expected $residual"
         }
     }
-    if {[dict get $result steps] != 31} {
+    if {[dict get $result steps] != 26} {
         lappend problems "[dict get $result steps] steps"
     }
     return $problems
@@ -108,19 +108,19 @@ test search-1.7 {an offset beyond the trim range is reported, not hidden} -body 
 
 test search-1.8 {a SAR code at mid-scale reuses the untrimmed trip} -body {
     set result [run_standin 0.1e-3 0.28e-3]
-    list [dict get $result code] [dict get $result steps] [format %.5f [expr {[dict get $result trip_test_tester] * 1e3}]] \
+    list [dict get $result code] [dict get $result steps] [format %.5f [expr {[dict get $result trip_test] * 1e3}]] \
         [expr {abs([dict get $result offset_before] - 0.1e-3) <= 20e-6}]
-} -result {32 26 0.11000 1}
+} -result {32 21 0.11000 1}
 
 # With a 0.55 mV LSB the untrimmed bracket, built from the measured step,
-# takes one bisection more than at 0.28 mV, so 32 steps is the plan without a
+# takes one bisection more than at 0.28 mV, so 27 steps is the plan without a
 # bracket move.
 test search-1.9 {a 0.55 mV LSB, as at ss_cold, needs no bracket move, both signs} -body {
     set found {}
     foreach offset {3.1e-3 -2.2e-3} {
         set result [run_standin $offset 0.55e-3 1 0.30e-3]
         set problems [lsearch -all -inline -not -glob [misses $result $offset 0.55e-3] "* steps"]
-        lappend found $problems [expr {[dict get $result steps] <= 32}]
+        lappend found $problems [expr {[dict get $result steps] <= 27}]
     }
     return $found
 } -result {{} 1 {} 1}
@@ -168,56 +168,33 @@ test pick-1.5 {without a neighbour the first code stays} -body {
 } -result {63 0.5e-3}
 
 # BISECTION
-test worst-1.1 {the worst of a code is the larger magnitude, normal larger} -body {
-    search::worst 0.10e-3 -0.25e-3
-} -result 0.00025
-
-test worst-1.2 {the worst of a code is the larger magnitude, test larger} -body {
-    search::worst -0.25e-3 0.10e-3
-} -result 0.00025
-
 # A stand-in whose normal-mode trip sits 0.22 mV below its test-mode trip.
-# Offset 1.70 mV with a 0.28 mV LSB puts code 38 at +0.02 mV in test mode but
-# -0.20 mV in normal mode, and code 39 at -0.26 and -0.48 mV, so the test-mode
-# choice stays. Offset 1.90 mV puts code 38 at +0.22 and 0.00 mV and code 39
-# at -0.06 and -0.28 mV: the test-mode choice is 39, and the mode difference
-# makes 38 the better code.
-test search-3.1 {a mode difference that favours the other code moves the choice} -body {
+# Offset 1.90 mV with a 0.28 mV LSB puts code 38 at +0.22 mV in test mode and
+# 0.00 mV in normal mode, and code 39 at -0.06 and -0.28 mV. Production sees
+# the test-mode trips alone, so it keeps 39 and leaves 0.28 mV in normal mode.
+test search-3.1 {a mode difference that favours the other code leaves the test-mode choice} -body {
     set result [run_standin 1.90e-3 0.28e-3 1 0.28e-3 -0.22e-3]
-    list [dict get $result code] [expr {[dict get $result offset_after] < 0.23e-3}] [dict get $result steps]
-} -result {38 1 31}
+    list [dict get $result code] [expr {abs([dict get $result offset_after] - 0.28e-3) <= 20e-6}] \
+        [expr {abs([dict get $result trip_normal] + 0.28e-3) <= 20e-6}] [dict get $result steps]
+} -result {39 1 1 26}
 
-test search-3.2 {a mode difference that does not favour the other code leaves the choice} -body {
+# Offset 1.70 mV puts code 38 at +0.02 mV in test mode and -0.20 mV in normal
+# mode, code 39 at -0.26 and -0.48 mV.
+test search-3.2 {a mode difference that agrees with the test-mode choice keeps it} -body {
     set result [run_standin 1.70e-3 0.28e-3 1 0.28e-3 -0.22e-3]
-    list [dict get $result code] [dict get $result steps]
-} -result {38 31}
+    list [dict get $result code] [expr {abs([dict get $result offset_after] - 0.20e-3) <= 20e-6}] \
+        [dict get $result steps]
+} -result {38 1 26}
 
 # TEST-PATH GAIN
 # Offset 1.85 mV on a 0.274 mV LSB puts code 38 at +0.206 mV and code 39 at
 # -0.068 mV referred to VDET; with a test-path gain of 0.72 the tester reads
-# +0.286 and -0.094 mV.
-test gain-1.1 {the trimmed test-mode trip is referred to VDET, test mode the larger} -body {
-    set result [run_standin 1.85e-3 0.274e-3 1 0.28e-3 -0.15e-3 0.72]
-    list [dict get $result code] [expr {abs([dict get $result offset_after] - 0.206e-3) <= 20e-6}] \
-        [expr {abs([dict get $result trip_test_tester] - 0.286e-3) <= 20e-6}] \
-        [expr {abs([dict get $result gain] - 0.72) <= 0.06}]
-} -result {38 1 1 1}
-
-test gain-1.2 {the trimmed test-mode trip is referred to VDET, normal mode the larger} -body {
-    set result [run_standin 1.85e-3 0.274e-3 1 0.28e-3 0.20e-3 0.72]
-    list [dict get $result code] [expr {abs([dict get $result offset_after] - 0.132e-3) <= 20e-6}] \
-        [expr {abs([dict get $result trip_test] + 0.068e-3) <= 20e-6}]
+# +0.286 and -0.094 mV in tester units and keeps 39.
+test gain-1.1 {the test-mode trip stays in tester units and the offset after trim is the normal-mode one} -body {
+    set result [run_standin 1.85e-3 0.274e-3 1 0.28e-3 0.0 0.72]
+    list [dict get $result code] [expr {abs([dict get $result trip_test] + 0.094e-3) <= 20e-6}] \
+        [expr {abs([dict get $result offset_after] - 0.068e-3) <= 20e-6}]
 } -result {39 1 1}
-
-# A stand-in whose normal-mode trip does not follow the code
-proc flat_standin {offset lsb phase mode code level} {
-    set trip [expr {$mode eq "normal" ? $offset : $offset - ($code - 32) * $lsb}]
-    expr {$level < $trip ? 8 : ($level > $trip ? 0 : 4)}
-}
-
-test gain-1.3 {a normal-mode trip that ignores the code fails the search} -body {
-    search::trim [list flat_standin 1.0e-3 0.28e-3]
-} -returnCodes error -match glob -result {test-path gain * is out of range}
 
 test bisect-1.1 {a known trip is found to the resolution} -body {
     set result [search::bisect [list standin 0.123e-3 0.28e-3 1 0.0 1.0] before test 32 0.0 0.28e-3]

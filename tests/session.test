@@ -128,10 +128,10 @@ test trim-1.1 {the search trims a stand-in of negative offset} -constraints ngsp
 
     dict with figures {
         list $code [expr {abs($offset_before_signed_mv + 2.7) <= 0.02}] \
-            [expr {abs($offset_test_mv - 0.1) <= 0.02}] [expr {abs($offset_normal_mv - 0.1) <= 0.02}] \
+            [expr {abs($offset_test_tester_mv - 0.1) <= 0.02}] [expr {abs($offset_normal_mv - 0.1) <= 0.02}] \
             [expr {$offset_after_mv <= 0.14 + 0.02}] $steps
     }
-} -result {22 1 1 1 1 31}
+} -result {22 1 1 1 1 26}
 
 test trim-1.2 {a slice that fails to load makes the search fail} -constraints ngspice -body {
     exec tclsh [file join $root tester trim.tcl] -dir [file join $work broken] \
