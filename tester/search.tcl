@@ -9,6 +9,12 @@ namespace eval search {
     variable mid_code 32
     variable extensions 3
 
+    # The bench's own records, the normal-mode trips, are no tester's step:
+    # they count 4 strobes, which show the alternation near the trip as well
+    # as 8 do, in 6 frames instead of 10.
+    variable record_strobes 4
+    variable record_phases {normal drift_*}
+
     # ngspice session
     variable channel ""
     variable dir ""
@@ -95,10 +101,26 @@ proc search::prbs7 {count} {
 
 # The measure command is called as {*}$measure PHASE MODE CODE LEVEL, with
 # MODE test or normal and LEVEL in volts, and returns the number of ones out
-# of the strobes of one count.
-proc search::majority {ones} {
+# of the strobes that strobes_for gives for PHASE.
+proc search::strobes_for {phase} {
     variable strobes
+    variable record_strobes
+    variable record_phases
+    foreach pattern $record_phases {
+        if {[string match $pattern $phase]} {
+            return $record_strobes
+        }
+    }
+    return $strobes
+}
+
+proc search::majority {ones strobes} {
     expr {2 * $ones > $strobes ? 1 : (2 * $ones < $strobes ? 0 : "half")}
+}
+
+# One count, as its majority
+proc search::classify {measure phase mode code level} {
+    majority [{*}$measure $phase $mode $code $level] [strobes_for $phase]
 }
 
 proc search::sar {measure} {
@@ -106,27 +128,36 @@ proc search::sar {measure} {
     set code 0
     for {set bit [expr {int(log($codes) / log(2)) - 1}]} {$bit >= 0} {incr bit -1} {
         set trial [expr {$code | (1 << $bit)}]
-        set ones [{*}$measure sar test $trial 0.0]
 
         # Mostly ones at zero level means the late side still wins, so the
         # null lies at a higher code.
-        if {[majority $ones] eq "1"} {
+        if {[classify $measure sar test $trial 0.0] eq "1"} {
             set code $trial
         }
     }
     return $code
 }
 
+# Halvings that bring a bracket of this width to the resolution
+proc search::halvings {width} {
+    variable resolution
+    expr {max(0, int(ceil(log($width / $resolution) / log(2) - 1e-9)))}
+}
+
 # Bisects the level between low (mostly ones) and high (mostly zeros). When
 # every count falls on one side, the trip point lies beyond the bracket, so the
-# bracket moves by its own width, at most extensions times.
-proc search::bisect {measure phase mode code centre half_width} {
-    variable resolution
+# bracket moves by its own width, at most extensions times. Near its trip the
+# comparator alternates frame to frame and counts half over a band of levels;
+# the bisection stops at the first half count, or with refine goes on to the
+# band's centre.
+proc search::bisect {measure phase mode code centre half_width {refine 0}} {
     variable extensions
     set width [expr {2.0 * $half_width}]
     set low [expr {$centre - $half_width}]
     set high [expr {$centre + $half_width}]
-    set count [expr {max(1, int(ceil(log($width / $resolution) / log(2) - 1e-9)))}]
+    set count [expr {max(1, [halvings $width])}]
+    set highest_one ""
+    set lowest_zero ""
 
     set last none
     for {set moves 0} {1} {incr moves} {
@@ -134,16 +165,17 @@ proc search::bisect {measure phase mode code centre half_width} {
         set moved_high 0
         for {set i 0} {$i < $count} {incr i} {
             set level [expr {($low + $high) / 2.0}]
-            set ones [{*}$measure $phase $mode $code $level]
-            switch -- [majority $ones] {
-                1 { set low $level; set moved_low 1 }
-                0 { set high $level; set moved_high 1 }
+            switch -- [classify $measure $phase $mode $code $level] {
+                1 { set low $level; set moved_low 1; set highest_one $level }
+                0 { set high $level; set moved_high 1; set lowest_zero $level }
                 half {
-                    set low $level
-                    set high $level
-                    set moved_low 1
-                    set moved_high 1
-                    break
+                    set result [dict create trip $level pinned none moves $moves \
+                                    low $low high $high half $level \
+                                    highest_one $highest_one lowest_zero $lowest_zero]
+                    if {$refine} {
+                        return [refine $measure $phase $mode $code $result]
+                    }
+                    return $result
                 }
             }
         }
@@ -154,18 +186,19 @@ proc search::bisect {measure phase mode code centre half_width} {
 
         # Pinned back towards the edge just left: the trip sits on that edge
         if {$pinned eq "high" && $last eq "low"} {
-            return [dict create trip $high pinned none moves $moves]
+            return [dict create trip $high pinned none moves $moves low $low high $high]
         }
         if {$pinned eq "low" && $last eq "high"} {
-            return [dict create trip $low pinned none moves $moves]
+            return [dict create trip $low pinned none moves $moves low $low high $high]
         }
 
         if {$pinned eq "none"} {
-            return [dict create trip [expr {($low + $high) / 2.0}] pinned none moves $moves]
+            return [dict create trip [expr {($low + $high) / 2.0}] pinned none moves $moves \
+                        low $low high $high]
         }
         if {$moves == $extensions} {
             set edge [expr {$pinned eq "low" ? $low : $high}]
-            return [dict create trip $edge pinned $pinned moves $moves]
+            return [dict create trip $edge pinned $pinned moves $moves low $low high $high]
         }
         if {$pinned eq "low"} {
             set high $low
@@ -178,6 +211,100 @@ proc search::bisect {measure phase mode code centre half_width} {
     }
 }
 
+# Bisects one edge of the band between a level inside it and one outside,
+# where the counts read want: 1 below the band, 0 above it. An end that was
+# never read may lie inside the band, so where no count reads want such an
+# end is measured, and the bracket moves out by its own width, at most
+# extensions times, until it does.
+proc search::edge {measure phase mode code inside outside want read} {
+    variable extensions
+    set width [expr {$outside - $inside}]
+    for {set moves 0} {1} {incr moves} {
+        set end $outside
+        set seen 0
+        for {set i [halvings [expr {abs($width)}]]} {$i > 0} {incr i -1} {
+            set level [expr {($inside + $outside) / 2.0}]
+            if {[classify $measure $phase $mode $code $level] eq $want} {
+                set outside $level
+                set seen 1
+            } else {
+                set inside $level
+            }
+        }
+        if {!$seen && ($read || [classify $measure $phase $mode $code $end] eq $want)} {
+            set seen 1
+        }
+
+        if {$seen} {
+            return [list [expr {($inside + $outside) / 2.0}] 0]
+        }
+        if {$moves == $extensions} {
+            return [list $end 1]
+        }
+        set inside $end
+        set outside [expr {$end + $width}]
+        set read 0
+    }
+}
+
+# Takes a bisection stopped at its first half count on to the band's centre,
+# the mean of its two edges. Each edge is bisected from the half level to the
+# nearest level read outside the band, or else to the end of the bracket held
+# at that count.
+proc search::refine {measure phase mode code result} {
+    set half [dict get $result half]
+    foreach {side want read} {low 1 highest_one high 0 lowest_zero} {
+        if {[dict get $result $read] ne ""} {
+            set outside($side) [dict get $result $read]
+            set known($side) 1
+        } else {
+            set outside($side) [dict get $result $side]
+            set known($side) 0
+        }
+    }
+    lassign [edge $measure $phase $mode $code $half $outside(low) 1 $known(low)] lower lower_pinned
+    lassign [edge $measure $phase $mode $code $half $outside(high) 0 $known(high)] upper upper_pinned
+    if {$lower_pinned} {
+        dict set result pinned low
+    }
+    if {$upper_pinned} {
+        dict set result pinned high
+    }
+    dict set result band_low $lower
+    dict set result band_high $upper
+    dict set result trip [expr {($lower + $upper) / 2.0}]
+}
+
+# Width of the bracket that still holds a band centre, 0 once refined or
+# where no count read half
+proc search::unrefined {result} {
+    if {[dict exists $result half] && ![dict exists $result band_low]} {
+        return [expr {[dict get $result high] - [dict get $result low]}]
+    }
+    return 0.0
+}
+
+# Least and greatest magnitude that a bisection's trip may take
+proc search::magnitudes {result} {
+    if {[unrefined $result] > 0} {
+        set low [dict get $result low]
+        set high [dict get $result high]
+    } else {
+        set low [dict get $result trip]
+        set high $low
+    }
+    if {$low <= 0 && $high >= 0} {
+        return [list 0.0 [expr {max(-$low, $high)}]]
+    }
+    lsort -real [list [expr {abs($low)}] [expr {abs($high)}]]
+}
+
+proc search::overlap {first second} {
+    lassign [magnitudes $first] first_least first_greatest
+    lassign [magnitudes $second] second_least second_greatest
+    expr {$first_least <= $second_greatest && $second_least <= $first_greatest}
+}
+
 # Keeps the first code unless the second has a strictly smaller |trip|.
 proc search::pick {first first_trip second second_trip} {
     if {$second ne "" && abs($second_trip) < abs($first_trip)} {
@@ -186,7 +313,10 @@ proc search::pick {first first_trip second second_trip} {
     list $first $first_trip
 }
 
-proc search::trim {measure} {
+# Records names the bench's own measurements after the pick: before (the
+# untrimmed trip) and normal (the normal-mode trip at the code kept). The
+# production steps alone, with no records, give the code.
+proc search::trim {measure {records {before normal}}} {
     variable lsb
     variable lsb_max
     variable resolution
@@ -207,16 +337,35 @@ proc search::trim {measure} {
     set at_sar [bisect $measure sar_code test $code_sar [expr {$reach - 2 * $resolution}] $reach]
     set trip_sar [dict get $at_sar trip]
     set neighbour [expr {$trip_sar > 0 ? $code_sar + 1 : $code_sar - 1}]
-    set trip_neighbour ""
     if {$neighbour >= 0 && $neighbour < $codes} {
         set at_neighbour [bisect $measure neighbour test $neighbour \
                               [expr {$trip_sar - ($neighbour - $code_sar) * ($reach - 2 * $resolution)}] $reach]
-        set trip_neighbour [dict get $at_neighbour trip]
     } else {
         lappend warnings "code $code_sar is at the end of the trim range"
         set at_neighbour {pinned none}
         set neighbour ""
     }
+
+    # PICK FROM THE TEST-MODE TRIPS
+    # The code kept is the one of smaller test-mode magnitude, the SAR code on
+    # a tie. A bisection stopped at its first half count holds its band centre
+    # within the bracket of that count. Only while the two codes' magnitudes
+    # overlap is the wider bracket refined to its band centre, then the other.
+    if {$neighbour ne ""} {
+        while {[overlap $at_sar $at_neighbour]
+               && [unrefined $at_sar] + [unrefined $at_neighbour] > 0} {
+            if {[unrefined $at_sar] >= [unrefined $at_neighbour]} {
+                set at_sar [refine $measure sar_code test $code_sar $at_sar]
+            } else {
+                set at_neighbour [refine $measure neighbour test $neighbour $at_neighbour]
+            }
+        }
+        set trip_neighbour [dict get $at_neighbour trip]
+    } else {
+        set trip_neighbour ""
+    }
+    set trip_sar [dict get $at_sar trip]
+    lassign [pick $code_sar $trip_sar $neighbour $trip_neighbour] code trip_test
 
     # UNTRIMMED TRIP
     # The step between the two codes just measured is this part's LSB, which
@@ -225,27 +374,32 @@ proc search::trim {measure} {
     if {$trip_neighbour ne "" && abs($trip_sar - $trip_neighbour) > 0.25 * $lsb} {
         set step [expr {abs($trip_sar - $trip_neighbour)}]
     }
-    if {$code_sar == $mid_code} {
-        set before $at_sar
-    } else {
-        set before [bisect $measure before test $mid_code \
-                        [expr {$trip_sar + ($code_sar - $mid_code) * $step}] $step]
+    set checked [list "trip at code $code_sar" $at_sar "trip at code $neighbour" $at_neighbour]
+    set offset_before ""
+    if {"before" in $records} {
+        if {$code_sar == $mid_code} {
+            set before $at_sar
+        } else {
+            set before [bisect $measure before test $mid_code \
+                            [expr {$trip_sar + ($code_sar - $mid_code) * $step}] $step]
+        }
+        set offset_before [dict get $before trip]
+        lappend checked "untrimmed trip" $before
     }
-    set offset_before [dict get $before trip]
-
-    # PICK FROM THE TEST-MODE TRIPS
-    # Production has no normal-mode bisections, so the code kept is the one of
-    # smaller test-mode magnitude, the SAR code on a tie.
-    lassign [pick $code_sar $trip_sar $neighbour $trip_neighbour] code trip_test
 
     # NORMAL-MODE TRIP AT THE CODE KEPT
     # A record of the bench, not a tester's step
-    set normal [bisect $measure normal normal $code $trip_test $lsb]
-    set trip_normal [dict get $normal trip]
+    set trip_normal ""
+    set offset_after ""
+    if {"normal" in $records} {
+        set normal [bisect $measure normal normal $code $trip_test $lsb 1]
+        set trip_normal [dict get $normal trip]
+        set offset_after [expr {abs($trip_normal)}]
+        lappend checked "normal-mode trip" $normal
+    }
 
     set pinned {}
-    foreach {name result} [list "untrimmed trip" $before "trip at code $code_sar" $at_sar \
-                               "trip at code $neighbour" $at_neighbour "normal-mode trip" $normal] {
+    foreach {name result} $checked {
         if {[dict get $result pinned] ne "none"} {
             lappend pinned "$name lies beyond its bracket and its last move"
         }
@@ -254,15 +408,17 @@ proc search::trim {measure} {
     dict create code $code code_sar $code_sar neighbour $neighbour \
         offset_before $offset_before \
         trip_sar $trip_sar trip_neighbour $trip_neighbour \
-        trip_test $trip_test trip_normal $trip_normal offset_after [expr {abs($trip_normal)}] \
+        trip_test $trip_test trip_normal $trip_normal offset_after $offset_after \
         lsb_measured $step warnings $warnings pinned $pinned
 }
 
 # OFFSET AWAY FROM THE TRIM CONDITIONS
-# The normal-mode trip at the code found, measured again at each supply end
-# and each temperature end, everything else as trimmed. The setter is called
-# as {*}$setter NAME VALUE with NAME vdd or temp, and puts the nominal value
-# back after each condition.
+# The normal-mode trip at the code kept, measured again at each supply end and
+# each temperature end, everything else as trimmed. The setter is called as
+# {*}$setter NAME VALUE with NAME vdd or temp, and puts the nominal value back
+# after each condition. These trips stop at their first half count, so they
+# hold to the bracket of that count, about 0.1 mV, which a drift of several
+# tenths needs no better.
 proc search::drift {measure setter result nominal} {
     variable lsb
     set code [dict get $result code]
@@ -461,13 +617,12 @@ proc search::spice_measure {phase mode code level} {
     variable steps
     variable step_log
     variable tstep
-    variable strobes
     set test_en [expr {$mode eq "test" ? 1 : 0}]
     set parameters [dict create code $code test_en $test_en pulses 0 \
                         vtest [expr {$test_en ? $level : 0.0}] \
                         level [expr {$test_en ? 0.0 : $level}]]
     set start [cpu]
-    set count [run_frames $parameters $strobes $tstep]
+    set count [run_frames $parameters [strobes_for $phase] $tstep]
     set cpu [expr {[cpu] - $start}]
     set ones [dict get $count ones]
     lappend steps [dict create phase $phase mode $mode code $code level $level ones $ones cpu $cpu]

@@ -68,16 +68,17 @@ set status [catch {
             dict set decided $amplitude [search::spice_decision $code_sar $amplitude]
         }
     } else {
-        set result [search::trim search::spice_measure]
+        # The decode needs the code alone, and the drift record the
+        # normal-mode trip it starts from.
+        set records {before normal}
+        if {$decode} { set records {} }
+        if {$drift} { set records {normal} }
+        set result [search::trim search::spice_measure $records]
     }
     if {$decode} {
         set decoded [search::spice_decode [dict get $result code]]
     }
     if {$drift} {
-        # The re-measured trips are a record, not a tester's step, so they
-        # count 4 strobes, which show the alternation near the trip as well
-        # as 8 do, in 6 frames instead of 10.
-        set search::strobes 4
         set drifted [search::drift search::spice_measure search::spice_condition $result $nominal]
     }
     set cpu_total [search::cpu]
@@ -138,11 +139,15 @@ foreach warning [dict get $result warnings] {
 }
 dict with result {
     search::figure code $code
-    search::figure offset_before_signed_mv [search::millivolts $offset_before]
-    search::figure offset_before_mv [search::millivolts [expr {abs($offset_before)}]]
+    if {$offset_before ne ""} {
+        search::figure offset_before_signed_mv [search::millivolts $offset_before]
+        search::figure offset_before_mv [search::millivolts [expr {abs($offset_before)}]]
+    }
     search::figure offset_test_tester_mv [search::millivolts $trip_test]
-    search::figure offset_normal_mv [search::millivolts $trip_normal]
-    search::figure offset_after_mv [search::millivolts $offset_after]
+    if {$trip_normal ne ""} {
+        search::figure offset_normal_mv [search::millivolts $trip_normal]
+        search::figure offset_after_mv [search::millivolts $offset_after]
+    }
 }
 search::figure steps [llength $search::steps]
 search::figure cpu_s [format %.1f $cpu_total]
