@@ -71,25 +71,25 @@ C {devices/lab_pin.sym} 960 -770 2 0 {name=l10 sig_type=std_logic lab=VTEST}
 C {devices/lab_pin.sym} 920 -800 0 0 {name=l11 sig_type=std_logic lab=n_t}
 C {devices/lab_pin.sym} 960 -800 2 0 {name=l12 sig_type=std_logic lab=VSS}
 T {test level TG} 880 -750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -800 0 0 {name=MPT
-L=0.35
-W=4
-nf=2
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -800 0 0 {name=MPT
+L=0.15
+W=12
+nf=4
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.029 nrs=0.029
+ad=1.74
+as=2.61
+pd=13.16
+ps=19.74
+nrd=0.0242 nrs=0.0242
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1380 -830 2 0 {name=l13 sig_type=std_logic lab=VTEST}
 C {devices/lab_pin.sym} 1380 -770 2 0 {name=l14 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1340 -800 0 0 {name=l15 sig_type=std_logic lab=p_t}
-C {devices/lab_pin.sym} 1380 -800 2 0 {name=l16 sig_type=std_logic lab=VDD}
-T {test level TG, PMOS 4 um: less changeover charge and less of its mismatch, at a test-path gain near 0.7} 1300 -750 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1380 -800 2 0 {name=l16 sig_type=std_logic lab=VREP}
+T {test level TG, standard PMOS at 0.15 um in a well on VREP: half the charge-resistance product of the LVT device, so its mismatch moves the changeover less; 12 um, as the replica switch whose charge it cancels} 1300 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1780 -800 0 0 {name=MNR
 L=0.15
 W=1
@@ -109,25 +109,25 @@ C {devices/lab_pin.sym} 1800 -770 2 0 {name=l18 sig_type=std_logic lab=VREP}
 C {devices/lab_pin.sym} 1760 -800 0 0 {name=l19 sig_type=std_logic lab=n_r}
 C {devices/lab_pin.sym} 1800 -800 2 0 {name=l20 sig_type=std_logic lab=VSS}
 T {replica level TG} 1720 -750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -800 0 0 {name=MPR
-L=0.35
-W=4
-nf=2
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -800 0 0 {name=MPR
+L=0.15
+W=12
+nf=4
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.029 nrs=0.029
+ad=1.74
+as=2.61
+pd=13.16
+ps=19.74
+nrd=0.0242 nrs=0.0242
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2220 -830 2 0 {name=l21 sig_type=std_logic lab=VREP}
 C {devices/lab_pin.sym} 2220 -770 2 0 {name=l22 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 2180 -800 0 0 {name=l23 sig_type=std_logic lab=p_r}
-C {devices/lab_pin.sym} 2220 -800 2 0 {name=l24 sig_type=std_logic lab=VDD}
-T {replica level TG, PMOS 4 um: less changeover charge and less of its mismatch, at a test-path gain near 0.7} 2140 -750 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2220 -800 2 0 {name=l24 sig_type=std_logic lab=VREP}
+T {replica level TG, standard PMOS at 0.15 um in a well on VREP; 12 um, where the test-mode difference spread least over seeds (8 and 16 um tried)} 2140 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -540 0 0 {name=CT model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -570 0 0 {name=l25 sig_type=std_logic lab=VTEST}
 C {devices/lab_pin.sym} 100 -510 0 0 {name=l26 sig_type=std_logic lab=VSS}
@@ -478,7 +478,7 @@ C {devices/lab_pin.sym} 120 1970 0 0 {name=l_MPD1_120_1970 sig_type=std_logic la
 C {devices/lab_pin.sym} 80 2000 0 0 {name=l_MPD1_80_2000 sig_type=std_logic lab=WIN_E}
 C {devices/lab_pin.sym} 120 2030 0 0 {name=l_MPD1_120_2030 sig_type=std_logic lab=we_h}
 C {devices/lab_pin.sym} 120 2000 0 0 {name=l_MPD1_120_2000 sig_type=std_logic lab=VDD}
-T {same four-stage delay as the window switches, so the changeover falls in their gap} 140 2040 0 0 0.2 0.2 {}
+T {four-stage delay: its last stage arms the select in the early window, its first starts the changeover} 140 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2100 0 0 {name=MND1
 L=0.15
 W=0.65
@@ -630,7 +630,7 @@ C {devices/lab_pin.sym} 120 1670 0 0 {name=l_MPS0_120_1670 sig_type=std_logic la
 C {devices/lab_pin.sym} 80 1700 0 0 {name=l_MPS0_80_1700 sig_type=std_logic lab=armed_b}
 C {devices/lab_pin.sym} 120 1730 0 0 {name=l_MPS0_120_1730 sig_type=std_logic lab=sel}
 C {devices/lab_pin.sym} 120 1700 0 0 {name=l_MPS0_120_1700 sig_type=std_logic lab=VDD}
-T {NAND2, VTEST selected while armed or in the delayed early window, from the third delay stage} 140 1740 0 0 0.2 0.2 {}
+T {NAND2, VTEST selected while armed or in the early window, from the first delay stage} 140 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1700 0 0 {name=MPS1
 L=0.15
 W=3
@@ -646,7 +646,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 1670 0 0 {name=l_MPS1_540_1670 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 1700 0 0 {name=l_MPS1_500_1700 sig_type=std_logic lab=we_i}
+C {devices/lab_pin.sym} 500 1700 0 0 {name=l_MPS1_500_1700 sig_type=std_logic lab=we_h}
 C {devices/lab_pin.sym} 540 1730 0 0 {name=l_MPS1_540_1730 sig_type=std_logic lab=sel}
 C {devices/lab_pin.sym} 540 1700 0 0 {name=l_MPS1_540_1700 sig_type=std_logic lab=VDD}
 T {NAND2} 560 1740 0 0 0.2 0.2 {}
@@ -684,7 +684,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1380 1670 0 0 {name=l_MNS1_1380_1670 sig_type=std_logic lab=s_n}
-C {devices/lab_pin.sym} 1340 1700 0 0 {name=l_MNS1_1340_1700 sig_type=std_logic lab=we_i}
+C {devices/lab_pin.sym} 1340 1700 0 0 {name=l_MNS1_1340_1700 sig_type=std_logic lab=we_h}
 C {devices/lab_pin.sym} 1380 1730 0 0 {name=l_MNS1_1380_1730 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 1700 0 0 {name=l_MNS1_1380_1700 sig_type=std_logic lab=VSS}
 T {NAND2, series stack} 1400 1740 0 0 0.2 0.2 {}

@@ -125,31 +125,13 @@ the schematic, in the bench named beside them.
      - Fix
      - Covered by, and where it stands
    * - V1
-     - In test mode the mux changes inp from VTEST to VREP in the dump gap,
-       and the random charge mismatch of the two 4 um switches lands in the
-       late window. The test-mode against normal-mode difference spans
-       -0.10 to +0.34 mV over six seeds, and offset_after_trim missed on
-       two of them.
+     - Charge mismatch of 4 um LVT test and replica switches spread the
+       test-mode difference over -0.31 to +0.15 mV (eight seeds, extracted
+       core).
      - serious
-     - offset_after_trim is met (0.18 mV worst on the six seeds) since the
-       search refers the trimmed test-mode trip to VDET through the
-       test-path gain that it measures from two codes in both modes. Before
-       that, the test-mode trip entered the input-referred figure in tester
-       units, 1.3 to 1.6 times too large. The spread of the mode difference
-       itself is not fixed, and it leaves 0.02 mV to spare. Three mux redesigns (a matched 16 um pair with a replica
-       dummy, an earlier changeover, a changeover where the weight of the
-       gap is zero) are recorded in doc/failures. The transconductor's
-       mirror spreads each input move over about 300 ps, so a charge on inp
-       in the middle of the gap counts 0.61 of a late-window input at tt
-       (0.21 at ss_cold, 0.82 at ff_hot), whatever the settling of inp. A
-       feed-forward capacitor from INP to O was reviewed and rejected (see
-       below). The fix needs a transconductor whose output settles inside
-       the gap, and then a two-step changeover at the rise of RST.
-     - ``test_path`` prints the test-path gain, the mode difference (six
-       seeds, row mode_difference_seeds) and the gap weight at every corner;
-       ``testmux_timing`` prints the settling of inp from VDET, VTEST and
-       VREP; ``trim`` on six seeds (row offset_after_trim, open in
-       signoff/pending).
+     - Standard-Vt 12 um switches, wells on VREP: sigma 0.04 mV over 24
+       seeds.
+     - ``test_path``, ``trim``
    * - V2
      - The windows open from different states of O, and the zero-input
        difference at code 32 moved from 0.09 mV at 1.8 V to 0.71 mV at
