@@ -418,11 +418,15 @@ proc search::trim {measure {records {before normal}}} {
 # {*}$setter NAME VALUE with NAME vdd or temp, and puts the nominal value back
 # after each condition. These trips stop at their first half count, so they
 # hold to the bracket of that count, about 0.1 mV, which a drift of several
-# tenths needs no better.
+# tenths needs no better. The brackets are centred on the normal-mode trip as
+# trimmed, or on the test-mode one where the search made no such record.
 proc search::drift {measure setter result nominal} {
     variable lsb
     set code [dict get $result code]
     set centre [dict get $result trip_normal]
+    if {$centre eq ""} {
+        set centre [dict get $result trip_test]
+    }
     set trips [dict create]
     foreach {condition name value} {1v7 vdd 1.7 1v9 vdd 1.9 m40c temp -40 85c temp 85} {
         {*}$setter $name $value

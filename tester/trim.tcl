@@ -68,11 +68,9 @@ set status [catch {
             dict set decided $amplitude [search::spice_decision $code_sar $amplitude]
         }
     } else {
-        # The decode needs the code alone, and the drift record the
-        # normal-mode trip it starts from.
+        # The decode and the drift record need the code alone
         set records {before normal}
-        if {$decode} { set records {} }
-        if {$drift} { set records {normal} }
+        if {$decode || $drift} { set records {} }
         set result [search::trim search::spice_measure $records]
     }
     if {$decode} {

@@ -494,6 +494,18 @@ test drift-1.3 {a drift record of the other sign misses the band} -body {
     expr {abs([dict get $trips 1v7] + 0.26e-3) <= 0.07e-3}
 } -result 0
 
+test drift-1.4 {without a normal-mode record the brackets start from the test-mode trip} -body {
+    set drift_state {vdd 1.8 temp 27}
+    set shifts {vdd {1.7 -0.31e-3 1.9 0.45e-3} temp {-40 0.12e-3 85 -0.6e-3}}
+    set trips [search::drift [list drift_standin $shifts] drift_setter \
+                   {code 32 trip_normal "" trip_test 0.05e-3} {vdd 1.8 temp 27}]
+    set found {}
+    foreach {condition expected} {1v7 -0.26e-3 1v9 0.50e-3 m40c 0.17e-3 85c -0.55e-3} {
+        lappend found [expr {abs([dict get $trips $condition] - $expected) <= 0.07e-3}]
+    }
+    set found
+} -result {1 1 1 1}
+
 test drift-1.2 {a trip beyond every bracket move fails} -body {
     set drift_state {vdd 1.8 temp 27}
     search::drift [list drift_standin {vdd {1.7 5e-3}}] drift_setter {code 32 trip_normal 0.05e-3} {vdd 1.8 temp 27}
