@@ -8,23 +8,29 @@ costs about 0.13 s.
 
 ## Measured on the extracted core
 
-The figures come from `make check` on commit d3ee761 (2026-12-21, the core drawn and extracted, capacitance only, eight
-cores shared by all benches). The configuration of the slice took 1284 s of
-wall time and 6557 s of user CPU.
+The figures come from the clean-clone run of `.ci/run` on commit c43f3ea
+(2026-12-22, the core drawn and extracted, capacitance only, eight cores
+shared by all benches). A search step of 8 strobes took a median of 24.7 s
+of CPU in that run, against 17 to 21 s in the run on 8752f0a, so the machine
+ran at about 0.8 times the speed of that one. The whole run took 1756 s of
+wall time and 12322 s of user CPU.
 
-| Run | Corner | Steps | CPU a step | CPU in all |
+| Run | Corner | Steps | CPU a step (8 strobes, median) | CPU in all |
 |---|---|---|---|---|
-| trim, six seeds | tt | 14 to 25 | 17 to 21 s | 268 to 492 s |
-| decode_trimmed, search and 64 frames | tt | 16 | | 464 s |
-| decode_trimmed, search and 64 frames | ss_cold | 17 | | 473 s |
-| decode_trimmed, search and 64 frames | ff_hot | 16 | | 447 s |
-| trim_drift, search and four re-measured trips | tt | 30 | 21 s | 621 s |
-| decision, SAR and the pattern | ss_cold, -40 and 85 C | 6 | | 136 to 152 s |
+| trim, eight seeds | tt | 21 to 33 | 22.7 to 26.1 s | 426 to 743 s |
+| decode_trimmed, search and 64 frames | tt | 23 | 25.2 s | 736 s |
+| decode_trimmed, search and 64 frames | ss_cold | 21 | 25.7 s | 710 s |
+| decode_trimmed, search and 64 frames | ff_hot | 12 | 25.3 s | 478 s |
+| trim_drift, search and four re-measured trips | tt | 38 | 23.2 s | 733 s |
+| decision, SAR and the pattern | ss_cold, -40 and 85 C | 6 | 19.7 to 21.8 s | 142 to 163 s |
 
-A step costs about a third more on the extracted core than on the schematic,
-but most bisections now end early: near its trip point the comparator
-alternates its decisions from frame to frame, and a count of exactly 4 ends a
-bisection (signoff/pending, comparator_memory).
+The 64 frames of a decode take 156 to 170 s of it. A search plans 6 SAR
+steps, the SAR code and its neighbour each to their first count of 4 (one to
+three steps each), the band edges of either only while the pick between them
+is still open (up to about six steps each), the untrimmed trip (one to five)
+and, as the bench's own record, the normal-mode trip at the code kept, to the
+centre of its band at 4 strobes (about nine steps of 6 frames). The decode
+and the drift record skip the untrimmed and the normal-mode trips.
 
 ## Model, counter and flow benches
 
@@ -66,7 +72,7 @@ CPU seconds here are upper figures; the step counts are exact.
 | decode_trimmed, search and 64 frames | ff_hot | 26 | | 758 s |
 | trim_drift, search and four re-measured trips | tt | 43 | 18 s | 777 s |
 
-A search plans 31 steps: 6 for the SAR, 5 for the SAR code, 5 for its
+The search of that commit planned 31 steps: 6 for the SAR, 5 for the SAR code, 5 for its
 neighbour, 5 for the untrimmed trip and 5 for the normal-mode trip at each of
 the two codes. The normal-mode trip at the second code refers the test-mode
 trip to VDET. A search whose SAR code is 32 reuses its trip for the untrimmed
@@ -74,14 +80,15 @@ one, and a trip beyond its bracket costs a further bisection.
 
 ## Against the budget
 
-A search must stay under 6 minutes of one core. On the extracted core a full
-31-step search at 17 to 21 s a step takes 9 to 11 minutes, so the budget is
-missed; the searches of the sign-off run stay within it only where counts of
-4 end bisections early. The settling frame of each step stays (see the
-failure note on it), and the brackets of the SAR code and its neighbour reach
-the largest LSB of the corners, so that an ss_cold part pays no bracket move.
+A search must stay under 6 minutes of one core. On the extracted core a
+search of 21 to 33 steps took 7 to 12 minutes in the run above, so the
+budget is missed (signoff/pending, search_cpu). The settling frame of each
+step stays (see the failure note on it), and the brackets of the SAR code
+and its neighbour reach the largest LSB of the corners, so that an ss_cold
+part pays no bracket move.
 
 Sign-off starts the benches in the order of their rows, so the drift search,
 the longest single run, has its row first among the project's own rows, and
-`make check` runs the two configurations side by side. The clean-clone runs
-that the README names give the wall and CPU time of the whole check.
+`make check` runs the two configurations side by side. `.ci/run` prints its
+wall and CPU time and the median CPU of the trim bench's 8-strobe steps, so
+that runs on machines of different speed compare.

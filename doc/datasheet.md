@@ -21,9 +21,9 @@ translated title), chapter I, section I.5.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V | supply |
-| VDET | in | VREP plus pulses | detector output, 1 mV/uW |
+| VDET | in | VREP plus pulses, below VREP + 0.3 V | detector output, 1 mV/uW |
 | VREP | in | 1.2 V | replica detector level |
-| VTEST | in | VREP plus the test level | tester pin, 5 pF on chip |
+| VTEST | in | VREP plus the test level, between VSS and VREP + 0.3 V | tester pin, 5 pF on chip |
 | VRST | in | 1.2 V | reset level of the integrators and of O |
 | WIN_E, WIN_L | in | CMOS | early window 0 to 1.0 ns, late window 1.1 to 2.1 ns |
 | STROBE | in | CMOS | comparator evaluates from 2.2 ns |
@@ -50,60 +50,66 @@ referred to VDET holds over the corners. DOUT holds its value until the next str
 takes it at the next rise of WIN_E.
 
 In test mode the mux connects VTEST to the transconductor from the rise of RST
-to the dump gap and VREP from there to the next rise of RST. The changeover in
-the gap runs behind the same delay chain as the window switches, so VREP
-connects after the early window switch has closed. At both changeovers the
+to the changeover after the early window and VREP from there to the next rise
+of RST. The changeover starts one gate after the WIN_E pin falls, so VREP
+connects about 0.2 ns after that edge. The transconductor lags its input by
+about 0.3 ns, so this is after the early window's aperture at the
+transconductor's input has ended, although the early window switch is still
+on for another 0.12 ns at tt on the extracted core. At both changeovers the
 new source is connected before the old one is let go, so each switch shares
-its channel charge with a held input.
+its channel charge with a held input. The test and replica switches are
+standard-Vt PMOS at 0.15 um in wells on VREP, which is why VTEST and VDET
+must stay below VREP + 0.3 V.
 
 ## Characteristics
 
-Every figure below comes from the clean-clone run of `.ci/run` of 2026-12-21 on commit 8752f0a, which ran `signoff run` on signoff/whaslice.toml and signoff/whaslice_core.toml at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 85 C) and, where a row says so, on six mismatch seeds at tt or at other supplies or temperatures. The slice's benches ran on the extracted core (transconductor, window switches, capacitor array and comparator, drawn in Magic and extracted with capacitance only) with the bias, the trim DAC and the test mux on their schematics; the table's status column calls that the schematic, because those three blocks have no layout yet. The block benches switch_ron and ota_dc, and the noise estimate's transconductor and comparator terms, run the blocks' schematics. The model rows (model_agreement's model side, model_ber, trim_monotonic and trim_step) come from the real-number model, whose parameters the same run measured in block runs on the slice with the extracted core at the row's corner and seed; model_agreement's transistor side is the slice itself. The logic rows come from the counter's RTL in Icarus, the flow rows from the counter's routed layout (OpenROAD, sky130hd), and the cosim rows from the RTL co-simulated with the slice. Both configurations ended SIGNOFF OPEN: every row that is missed or not built stands in signoff/pending with its reason. Only a last line of SIGNOFF PASS is signed off. The run took 1327 s of wall time and 9146 s of user CPU (46 s of system CPU) on eight cores, about 77 minutes on two.
+Every figure below comes from the clean-clone run of `.ci/run` of 2026-12-22 on commit c43f3ea, which ran `signoff run` on signoff/whaslice.toml and signoff/whaslice_core.toml at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 85 C) and, where a row says so, on six or eight mismatch seeds at tt or at other supplies or temperatures. The slice's benches ran on the extracted core (transconductor, window switches, capacitor array and comparator, drawn in Magic and extracted with capacitance only) with the bias, the trim DAC and the test mux on their schematics; the table's status column calls that the schematic, because those three blocks have no layout yet. The block benches switch_ron and ota_dc, and the noise estimate's transconductor and comparator terms, run the blocks' schematics. The model rows (model_agreement's model side, model_ber, trim_monotonic and trim_step) come from the real-number model, whose parameters the same run measured in block runs on the slice with the extracted core at the row's corner and seed; model_agreement's transistor side is the slice itself. The logic rows come from the counter's RTL in Icarus, the flow rows from the counter's routed layout (OpenROAD, sky130hd), and the cosim rows from the RTL co-simulated with the slice. Both configurations ended SIGNOFF OPEN: every row that is missed or not built stands in signoff/pending with its reason. Only a last line of SIGNOFF PASS is signed off. The run took 1756 s of wall time and 12322 s of user CPU (59 s of system CPU) on eight cores, about 103 minutes on two at this machine's speed, where one search step took a median of 24.7 s of CPU (the run on 8752f0a took 9146 s of user CPU at 17 to 21 s a step).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Bit errors, 64-frame pattern at 1 mV pulses, trim code at mid-scale | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors, 64-frame pattern at 1 mV pulses, trimmed at each corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Input-referred offset after trim, magnitude | at most 0.2 | 0.1708 | mV | tt sample 5 | 0.0569 | 0.1708 | met on the schematic |
-| Input-referred offset before trim (mid-scale code), magnitude | no limit | 2 | mV | tt sample 1 | 0.28 | 9.515 | measured on the schematic (stretch) |
-| Trim range input-referred, the smaller half-span about mid-scale | at least 8 | 9.1623 | mV | tt | 9.1623 | 10.691 | met on the schematic |
-| Decision valid after the late window closes, 1 mV pulse | at most 2.5 | 2.355 | ns | ss_cold temp=-40 | 2.1787 | 2.355 | met on the schematic |
-| Average power at 100 Mframe/s, test mode off | at most 0.5 | 0.48738 | mW | tt | 0.48738 | 0.48738 | met on the schematic |
+| Input-referred offset after trim, magnitude | at most 0.2 | 0.1681 | mV | tt sample 3 | 0.0125 | 0.1681 | met on the schematic |
+| Input-referred offset before trim (mid-scale code), magnitude | no limit | 4.3537 | mV | tt sample 1 | 1.04 | 4.3537 | measured on the schematic (stretch) |
+| Trim range input-referred, the smaller half-span about mid-scale | at least 8 | 9.177 | mV | tt | 9.177 | 10.676 | met on the schematic |
+| Decision valid after the late window closes, 1 mV pulse | at most 2.5 | 2.3514 | ns | ss_cold temp=-40 | 2.178 | 2.3514 | met on the schematic |
+| Average power at 100 Mframe/s, test mode off | at most 0.5 | 0.48747 | mW | tt | 0.48747 | 0.48747 | met on the schematic |
 | Bias settled to 5% after the supply ramp | at most 2 | 1.0002 | us | ss_cold | 0.7774 | 1.0002 | met on the schematic |
 | Input-referred noise of the window difference, estimated from .noise | at most 300 | 358 | uV | ff_hot | 253.4 | 358 | missed on the schematic (stretch) |
 | Model bit error rate at 2.5 mV pulses, estimated noise and 0.2 mV offset | at most 0.001 | 0.0003 |  | ff_hot | 0 | 0.0003 | met on the schematic (stretch) |
-| Model against transistors, untrimmed trip point, model noise off | at most 0.1 | 0.025 | mV | tt sample 1 | 0.005 | 0.025 | met on the schematic |
+| Model against transistors, untrimmed trip point, model noise off | at most 0.1 | 0.085 | mV | tt sample 1 | 0.005 | 0.085 | met on the schematic |
 | Counter bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Counter outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Counter setup slack, slow and fast corners, 5% derate | at least 0 | 3.483 | ns | tt | 3.483 | 3.483 | met |
 | Counter hold slack, slow and fast corners, 5% derate | at least 0 | 0.237 | ns | tt | 0.237 | 0.237 | met |
 | Counter violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Offset trimmed at typical, re-measured at 1.7 and 1.9 V and at -40 and 85 C, largest magnitude | no limit | 0.545 | mV | tt | 0.545 | 0.545 | measured on the schematic (stretch) |
-| Input-referred zero-input integrator difference at code 32, no mismatch | at most 0.2 | 0.025093 | mV | tt | 0.025093 | 0.025093 | met on the schematic |
-| Zero-input difference at code 32 at 1.7 and 1.9 V, no mismatch | at most 0.2 | 0.15261 | mV | tt vdd=1.9 | 0.1004 | 0.15261 | met on the schematic |
-| Zero-input difference at code 32 at the supply ends, printed at every corner | no limit | 0.1004 | mV | tt vdd=1.7 | 0.1004 | 1.5468 | measured on the schematic (stretch) |
-| Gain of a 1 mV level in the early window against the late window | at most 2 | 9.9777 | % | ss_cold | 2.468 | 9.9777 | missed on the schematic |
-| Test-mode against normal-mode zero-input difference at code 32, input-referred | at most 0.05 | 0.14547 | mV | ff_hot | 0.094044 | 0.14547 | missed on the schematic |
+| Offset trimmed at typical, re-measured at 1.7 and 1.9 V and at -40 and 85 C, largest magnitude | no limit | 0.505 | mV | tt | 0.505 | 0.505 | measured on the schematic (stretch) |
+| Input-referred offset after trim at the code the tester keeps from its test-mode trips, normal mode, magnitude, eight mismatch seeds | at most 0.2 | 0.1681 | mV | tt sample 3 | 0 | 0.1681 | met on the schematic |
+| Input-referred zero-input integrator difference at code 32, no mismatch | at most 0.2 | 0.024064 | mV | tt | 0.024064 | 0.024064 | met on the schematic |
+| Zero-input difference at code 32 at 1.7 and 1.9 V, no mismatch | at most 0.2 | 0.15145 | mV | tt vdd=1.9 | 0.10325 | 0.15145 | met on the schematic |
+| Zero-input difference at code 32 at the supply ends, printed at every corner | no limit | 0.10325 | mV | tt vdd=1.7 | 0.10325 | 1.5469 | measured on the schematic (stretch) |
+| Gain of a 1 mV level in the early window against the late window | at most 2 | 10.041 | % | ss_cold | 2.3862 | 10.041 | missed on the schematic |
+| Test-mode against normal-mode zero-input difference at code 32, input-referred | at most 0.05 | 0.06932 | mV | ff_hot | 0.034225 | 0.06932 | missed on the schematic |
 | Largest window, dump or reset switch resistance at 1.2 V | at most 1000 | 2145.2 | ohm | ss_cold | 2145.2 | 2145.2 | missed on the schematic |
-| Share of a bit-0 pulse that ends on the early capacitor | at least 95 | 93.839 | % | ss_cold | 93.839 | 93.839 | missed on the schematic |
+| Share of a bit-0 pulse that ends on the early capacitor | at least 95 | 94.352 | % | ss_cold | 94.352 | 94.352 | missed on the schematic |
 | Time constant of the VDET path into the transconductor input | at most 30 |  | ps |  |  |  | not measured |
 | Headroom of the transconductor's mirror input node | at least 0 | 0.29648 | V | ss_cold | 0.29648 | 0.5109 | met on the schematic |
 | DAC step from code 31 to 32 in LSB, six mismatch seeds | no limit | 1.1031 |  | tt sample 1 | 0.71567 | 1.348 | measured on the schematic (stretch) |
-| Trim LSB input-referred, a level on VDET in normal mode | no limit | 0.29554 | mV | tt | 0.29501 | 0.34534 | measured on the schematic (stretch) |
-| Trim range in tester units, the smaller half-span about mid-scale | no limit | 12.083 | mV | tt | 12.083 | 12.083 | measured on the schematic (stretch) |
+| Trim LSB input-referred, a level on VDET in normal mode | no limit | 0.29601 | mV | tt | 0.2958 | 0.34481 | measured on the schematic (stretch) |
+| Trim range in tester units, the smaller half-span about mid-scale | no limit | 9.8638 | mV | tt | 9.8638 | 9.8638 | measured on the schematic (stretch) |
 | Transconductor output at the late window's opening less at the early one's, against VRST | no limit |  | mV |  |  |  | not measured (stretch) |
 | Late window length less the early window length | no limit |  | ps |  |  |  | not measured (stretch) |
-| Test-path gain, a VTEST level in test mode against the same level on VDET in normal mode | no limit | 0.7615 |  | tt | 0.74747 | 0.82183 | measured on the schematic (stretch) |
-| Test-mode against normal-mode zero-input difference at code 32, input-referred, six mismatch seeds | no limit | 0.22474 | mV | tt sample 1 | 0.047533 | 0.22474 | measured on the schematic (stretch) |
-| Weight of a charge on the transconductor input in the middle of the dump gap, against the late window | no limit | 0.021382 |  | tt | -0.59192 | 0.31183 | measured on the schematic (stretch) |
+| Test-path gain, a VTEST level in test mode against the same level on VDET in normal mode | no limit | 0.93063 |  | tt | 0.91101 | 0.97884 | measured on the schematic (stretch) |
+| Test-mode against normal-mode zero-input difference at code 32, input-referred, six mismatch seeds | no limit | 0.025534 | mV | tt sample 1 | 0.00054526 | 0.11268 | measured on the schematic (stretch) |
+| Weight of a charge on the transconductor input in the middle of the dump gap, against the late window | no limit | 0.046232 |  | tt | -0.57724 | 0.36022 | measured on the schematic (stretch) |
 | Time constant of the transconductor input from the test pin | no limit |  | ps |  |  |  | not measured (stretch) |
 | Time constant of the transconductor input from the replica pin | no limit |  | ps |  |  |  | not measured (stretch) |
-| Lead of the WIN_E rise that the tester gives to put the pin edge on its frame time, extracted core | no limit | 165.18 | ps | tt | 144.3 | 238.75 | measured on the schematic (stretch) |
-| Zero-input difference at code 32 with the late window 20 ps early at its pin, a gap of 80 ps | no limit | 0.17954 | mV | tt win_l_rise=169p | 0.15749 | 0.82526 | measured on the schematic (stretch) |
-| Trim range input-referred, the smaller half-span about mid-scale, six mismatch seeds | no limit | 10.37 | mV | tt sample 1 | 8.6898 | 10.837 | measured on the schematic (stretch) |
+| Lead of the WIN_E rise that the tester gives to put the pin edge on its frame time, extracted core | no limit | 165.06 | ps | tt | 144.06 | 238.82 | measured on the schematic (stretch) |
+| Zero-input difference at code 32 with the late window 20 ps early at its pin, a gap of 80 ps | no limit | 0.17775 | mV | tt win_l_rise=169p | 0.15746 | 0.81746 | measured on the schematic (stretch) |
+| Trim range input-referred, the smaller half-span about mid-scale, six mismatch seeds | no limit | 8.1893 | mV | tt sample 1 | 8.1098 | 9.3321 | measured on the schematic (stretch) |
 | Bias and code-63 DAC current settled to 5%, VRST 1 us behind the supply ramp | no limit | 0.53548 | us | tt | 0.53548 | 1.0002 | measured on the schematic (stretch) |
-| Smallest trim step of the model over the 64 codes, from the measured bit weights, input-referred | at least 0 | 0.2874 | mV | tt | 0.2874 | 0.4078 | met on the schematic |
-| Largest trim step of the model over the 64 codes, input-referred, six mismatch seeds, against twice the offset-after-trim limit | at most 0.4 | 0.5273 | mV | tt sample 5 | 0.3332 | 0.5273 | missed on the schematic (stretch) |
+| Smallest trim step of the model over the 64 codes, from the measured bit weights, input-referred | at least 0 | 0.3057 | mV | ff_hot | 0.3057 | 0.4016 | met on the schematic |
+| Largest trim step of the model over the 64 codes, input-referred, six mismatch seeds, against twice the offset-after-trim limit | at most 0.4 | 0.4378 | mV | tt sample 4 | 0.3048 | 0.4378 | missed on the schematic (stretch) |
 | Count read out on SDO less the ones DOUT gave at the counted WIN_E rises, counter RTL co-simulated with the slice in test mode, magnitude | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | DONE low after seven counted strobes and high after the eighth, same run | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
@@ -111,7 +117,7 @@ The configuration of the drawn core (signoff/whaslice_core.toml) times the decis
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Decision valid after the late window closes, 1 mV pulse, extracted core | at most 2.5 | 2.355 | ns | ss_cold temp=-40 | 2.1787 | 2.355 | met on the schematic |
+| Decision valid after the late window closes, 1 mV pulse, extracted core | at most 2.5 | 2.3514 | ns | ss_cold temp=-40 | 2.178 | 2.3514 | met on the schematic |
 
 ## Curves
 
@@ -148,19 +154,26 @@ against the 2.5 ns that the specification sets at 1 mV.
 ## Trim
 
 The tester's search (`make trim`) sets the code by successive approximation at
-zero test level with 8-strobe counts, measures the trip point at the SAR code
-and at its neighbour by bisection to 20 uV, and keeps the code with the
-smaller trip point. The step between those two trip points is the part's LSB,
-which the search then uses to bracket the untrimmed trip point at code 32.
-Last, it bisects the normal-mode trip point at both codes, with the level
-carried by VDET in the early window, in 31 steps. The step between the two
-codes in normal mode over the same step in test mode is the test-path gain
-(0.67 to 0.75 at tt), which refers the test-mode trip to VDET. The search
-keeps the code whose larger magnitude of the two is smaller, and that
-magnitude is the offset after trim. The untrimmed offset is the test-mode
-trip at code 32 in tester units, because one step gives the gain only to a
-few percent. In production the normal-mode bisections are not available, and
-the tester keeps the test-mode choice.
+zero test level with 8-strobe counts. It then bisects the test-mode trip point
+at the SAR code and at its neighbour and keeps the code with the smaller trip,
+the SAR code on a tie. Near its trip the comparator alternates its decisions
+from frame to frame (signoff/pending, comparator_memory), so a count reads 4
+over a band of levels about 0.14 mV wide in tester units, and the trip is the
+centre of that band. A bisection stops at its first count of 4, whose bracket
+holds the centre. Only while those brackets cannot yet tell which of the two
+codes has the smaller trip does the search bisect the edges of a band to
+20 uV. The step between the two trips is the part's LSB in tester units, from
+which the search brackets the untrimmed trip at code 32, reported in tester
+units.
+
+Production has no levels on VDET, so it keeps the code that the test-mode
+trips choose. The bench then bisects the normal-mode trip at that code, with
+the level carried by VDET in the early window, to the centre of its band, at
+4 strobes a count: its magnitude is the offset after trim. A search takes 19
+to 38 steps at tt on the extracted core. The residual is up to half the local
+trim step plus the difference between the test-mode and the normal-mode trip,
+which has a standard deviation of 0.04 mV over seeds at tt (test_path,
+extracted core, failure note testmux-mode-difference-seeds.md).
 
 ![Frames 5 to 8 at tt](frames_tt.png)
 
@@ -238,13 +251,18 @@ the slice's own trip point. `make model CORNER=tt SEED=3` prints the
 parameters and `make scan SEED=3 VTEST=-8m:8m:0.25m` steps the test pin on
 the model through the counter's read-out.
 
+In the sign-off run named above, the model's untrimmed trip lies within
+0.005 mV of the transistors' on seed 2 at tt, whose offset is -1.0 mV, and
+within 0.075 and 0.085 mV on seeds 3 and 1, whose offsets are -4.3 and
++4.3 mV, so the error grows with the offset, at about 2% of it.
+
 ## Changes from the plan
 
 The figures in this list come from single bench runs on the schematic or on the extracted core, as each says, each named in its failure note under doc/failures.
 
-- The window switches, the dump and the mux changeover run four gate delays
-  behind their pins. With the switches one gate behind the pins, the tail of
-  an early pulse spilled into the late window.
+- The window switches and the dump run four gate delays behind their pins,
+  the mux changeover one. With the switches one gate behind the pins, the
+  tail of an early pulse spilled into the late window.
 - Each window gate inverter has a strong pull-up and a weak pull-down, so a
   window closes fast and opens about 60 ps later, which leaves room for the
   dump in the 100 ps gap.
@@ -283,14 +301,19 @@ The figures in this list come from single bench runs on the schematic or on the 
 - The comparator's input pair is 8 um (two 4 um fingers). A wider pair lowers
   its noise further but, at ss_cold and -40 C, couples the strobe into both
   integrators enough to turn a 1 mV decision.
-- The test mux connects the new source before it disconnects the old one,
-  with 4 um switches. With the old source let go first, the switch charge
-  kicked the transconductor input by up to 68 mV and left 1.5 to 1.8 mV
-  between test mode and normal mode. The test-path gain is 0.71 at tt, so the
-  tester needs about 1.4 times the level on VTEST to move the decision as far
-  as a level on VDET does.
-- The trim search takes the LSB from the two codes it measures, and weighs the
-  mode difference when it picks between them. The brackets of the SAR code
+- The test mux connects the new source before it disconnects the old one.
+  With the old source let go first, the switch charge kicked the
+  transconductor input by up to 68 mV and left 1.5 to 1.8 mV between test
+  mode and normal mode. Its test and replica switches are standard-Vt PMOS of
+  12 um at 0.15 um in wells on VREP rather than LVT devices, and the
+  changeover starts from the first of its four delay stages. With 4 um LVT
+  switches the random mismatch of the changeover charge spread the difference
+  between test mode and normal mode over -0.35 to +0.23 mV on 24 seeds at tt,
+  against -0.11 to +0.09 mV now (test_path, extracted core). The test-path
+  gain is 0.93 at tt.
+- The trim search takes the LSB from the two codes it measures and picks
+  between them by their test-mode trips alone, each the centre of its band of
+  alternating decisions where the pick needs it. The brackets of the SAR code
   and its neighbour reach 0.6 mV in tester units, the largest LSB over the
   corners, so that an ss_cold part needs no bracket move.
 - The tester fixture deskews each channel, as a tester does, so that the pins

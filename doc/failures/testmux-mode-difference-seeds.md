@@ -125,7 +125,7 @@ meet it. With the new switches the worst is 0.168 mV, on seed 3. Each search
 took 19 to 38 steps.
 
 The residual at the code kept is up to half the local trim step plus the
-mode difference, and the model's largest step reaches 0.53 mV on one of
-six seeds (row trim_step), so a draw whose null falls near the middle of a wide step can
+mode difference, and the model's largest step reaches 0.44 mV on one of
+six seeds in the sign-off run on c43f3ea (row trim_step), so a draw whose null falls near the middle of a wide step can
 still miss 0.2 mV with a mode difference of a few hundredths of a millivolt
 (signoff/pending, mode_spread).
