@@ -76,6 +76,8 @@ Every figure below comes from the clean-clone run of `.ci/run` of 2026-12-22 on 
 | Count read out on SDO less the ones DOUT gave at the counted WIN_E rises, counter RTL co-simulated with the slice in test mode, magnitude | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | DONE low after seven counted strobes and high after the eighth, same run | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
+The start-up row (bias settled to 5% after the supply ramp) is measured after a 1 us supply ramp. After a 10 ns ramp the tail current and the code-63 DAC current settle within 1.29 us at worst, at ss_cold (`make ramps`, doc/ramps.md, bias and DAC on their schematics), so power-up planned from the 1.0 us of the table is short for a fast ramp.
+
 The configuration of the drawn core (signoff/whaslice_core.toml) times the decision on the extracted core inside the same slice, and counts the row as extracted only once the bias, the trim DAC and the test mux are drawn too (signoff/pending):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
