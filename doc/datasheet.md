@@ -130,27 +130,28 @@ that clone.
 ![256-strobe counts against VTEST](scan_counts.png)
 
 `make scan SEED=3 VTEST=-8m:8m:0.25m` in the clone of the sign-off run
-(commit 92cf914) steps the test pin on the model at tt, seed 3, with its
+(commit c43f3ea) steps the test pin on the model at tt, seed 3, with its
 noise on, and reads each 256-strobe count through the counter's serial
 read-out. The model's parameters came from block runs on the slice with the
-extracted core (`make model`): untrimmed offset 1.10 mV, test-path gain
-0.760, noise 374 uV rms. The count falls from 255 at 0 mV to 4 at 2.5 mV and
-crosses 128 near 1.4 mV of VTEST, the part's untrimmed trip in tester units.
+extracted core (`make model`): untrimmed offset -4.02 mV, test-path gain
+0.930, noise 374 uV rms. The count falls from 256 at -5.5 mV to 4 at -3.5 mV
+and crosses 128 near -4.4 mV of VTEST, the part's untrimmed trip in tester
+units.
 
 ![Trip point against trim code](trim_trips.png)
 
 The normal-mode trip point of the model at tt against the trim code, with
 the untrimmed offset left out, from the bench model_dac of the same run
 (block runs on the extracted core, no mismatch). The trim reaches 10.4 mV at
-code 0 and -10.1 mV at code 63 about code 32, in steps of 0.29 to 0.33 mV
-(LSB 0.325 mV).
+code 0 and -10.1 mV at code 63 about code 32, in steps of 0.31 to 0.33 mV
+(LSB 0.327 mV).
 
 ![Decision time against pulse amplitude](decision_time.png)
 
 The decision time after the late window closes at its pin, for bit 1 and
 bit 0 pulses of 0.5 to 10 mV, from `make decision-sweep CORNER=ss` in the
 same clone (extracted core, ss_cold, -40 C, trimmed by the SAR to code 32).
-At 1 mV it is 2.36 ns for bit 1 and 2.07 ns for bit 0, and at 0.5 mV 2.44 ns,
+At 1 mV it is 2.35 ns for bit 1 and 2.07 ns for bit 0, and at 0.5 mV 2.44 ns,
 against the 2.5 ns that the specification sets at 1 mV.
 
 ## Trim
