@@ -46,17 +46,15 @@ names.
      - Trimming in test mode and decoding in normal mode leaves the
        difference of the two paths untrimmed.
      - serious
-     - The mux changes over behind the window delay, connecting the new
-       source before it disconnects the old one, 5 pF of MIM on VTEST, the
-       after-trim offset is the larger of the two modes, and the search
-       weighs the mode difference when it picks between two codes.
-     - Normal-mode bisection in ``trim`` on the 6 seeds and in
-       ``decode_trimmed`` at every corner; ``integrator`` prints the
-       test-mode against normal-mode difference at every corner (row
-       mode_difference: 0.008 mV at tt, 0.044 mV at ss_cold, 0.021 mV at
-       ff_hot) and the test-path gain (0.71 at tt, 0.60 at ss_cold). With
-       mismatch the difference moves by up to about 0.4 mV, so two of the six
-       seeds miss the after-trim row.
+     - The mux changes over between the windows, connecting the new source
+       before it disconnects the old one, with 5 pF of MIM on VTEST. The
+       offset after trim is the normal-mode trip at the code that the
+       test-mode trips choose, as production keeps it.
+     - ``trim`` bisects that normal-mode trip on eight seeds (rows
+       offset_after_trim and offset_after_trim_seeds) and ``decode_trimmed``
+       decodes in normal mode at every corner; ``integrator`` prints the
+       mode difference at every corner (row mode_difference, open at
+       ff_hot) and ``test_path`` the test-path gain.
    * - R4
      - A start-up bench that compares the bias with its own late value passes
        a start-up that never fires.

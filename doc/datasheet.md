@@ -172,8 +172,9 @@ units.
 Production has no levels on VDET, so it keeps the code that the test-mode
 trips choose. The bench then bisects the normal-mode trip at that code, with
 the level carried by VDET in the early window, to the centre of its band, at
-4 strobes a count: its magnitude is the offset after trim. A search takes 19
-to 38 steps at tt on the extracted core. The residual is up to half the local
+4 strobes a count: its magnitude is the offset after trim. A search took 21
+to 33 steps at tt on the extracted core in the sign-off run named above. The
+residual is up to half the local
 trim step plus the difference between the test-mode and the normal-mode trip,
 which has a standard deviation of 0.04 mV over seeds at tt (test_path,
 extracted core, failure note testmux-mode-difference-seeds.md).
