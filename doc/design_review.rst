@@ -317,6 +317,13 @@ that work, or from the sign-off run that the README names.
      - make inner-probes runs window_edges and testmux_timing with the flat
        names.
      - signoff/pending rows starting with 'tool:'.
+   * - L7
+     - VREP's and VRST's loading was not given; through 100 ohm without
+       2 pF the trimmed part misses offset after trim (tt) and decision
+       time (ss_cold).
+     - serious
+     - Pin table and results name the fixture's loading.
+     - Documents; no bench runs it.
 
 Changes reviewed and rejected
 -----------------------------

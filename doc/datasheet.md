@@ -22,9 +22,9 @@ translated title), chapter I, section I.5.
 |---|---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V | supply |
 | VDET | in | VREP plus pulses, below VREP + 0.3 V | detector output, 1 mV/uW |
-| VREP | in | 1.2 V | replica detector level |
+| VREP | in | 1.2 V, driven through 100 ohm with 2 pF at the pin, as in the tester fixture | replica detector level |
 | VTEST | in | VREP plus the test level, between VSS and VREP + 0.3 V | tester pin, 5 pF on chip |
-| VRST | in | 1.2 V | reset level of the integrators and of O |
+| VRST | in | 1.2 V, driven through 200 ohm with 2 pF at the pin, as in the tester fixture | reset level of the integrators and of O |
 | WIN_E, WIN_L | in | CMOS | early window 0 to 1.0 ns, late window 1.1 to 2.1 ns |
 | STROBE | in | CMOS | comparator evaluates from 2.2 ns |
 | RST | in | CMOS | integrators reset from 5.5 to 9.5 ns |
@@ -63,7 +63,7 @@ must stay below VREP + 0.3 V.
 
 ## Characteristics
 
-Every figure below comes from the clean-clone run of `.ci/run` of 2026-12-22 on commit c43f3ea, which ran `signoff run` on signoff/whaslice.toml and signoff/whaslice_core.toml at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 85 C) and, where a row says so, on six or eight mismatch seeds at tt or at other supplies or temperatures. The slice's benches ran on the extracted core (transconductor, window switches, capacitor array and comparator, drawn in Magic and extracted with capacitance only) with the bias, the trim DAC and the test mux on their schematics; the table's status column calls that the schematic, because those three blocks have no layout yet. The block benches switch_ron and ota_dc, and the noise estimate's transconductor and comparator terms, run the blocks' schematics. The model rows (model_agreement's model side, model_ber, trim_monotonic and trim_step) come from the real-number model, whose parameters the same run measured in block runs on the slice with the extracted core at the row's corner and seed; model_agreement's transistor side is the slice itself. The logic rows come from the counter's RTL in Icarus, the flow rows from the counter's routed layout (OpenROAD, sky130hd), and the cosim rows from the RTL co-simulated with the slice. Both configurations ended SIGNOFF OPEN: every row that is missed or not built stands in signoff/pending with its reason. Only a last line of SIGNOFF PASS is signed off. The run took 1756 s of wall time and 12322 s of user CPU (59 s of system CPU) on eight cores, about 103 minutes on two at this machine's speed, where one search step took a median of 24.7 s of CPU (the run on 8752f0a took 9146 s of user CPU at 17 to 21 s a step).
+Every figure below comes from the clean-clone run of `.ci/run` of 2026-12-22 on commit c43f3ea, which ran `signoff run` on signoff/whaslice.toml and signoff/whaslice_core.toml at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C) and ff_hot (1.9 V, 85 C) and, where a row says so, on six or eight mismatch seeds at tt or at other supplies or temperatures. The slice's benches ran on the extracted core (transconductor, window switches, capacitor array and comparator, drawn in Magic and extracted with capacitance only) with the bias, the trim DAC and the test mux on their schematics; the table's status column calls that the schematic, because those three blocks have no layout yet. The block benches switch_ron and ota_dc, and the noise estimate's transconductor and comparator terms, run the blocks' schematics. The slice's benches and the tester's trim drive VREP from 1.2 V through 100 ohm with 2 pF at the pin and VRST through 200 ohm with 2 pF, as the tester fixture (benches/tester.inc) does, and the trim, the offset rows and the decision-time rows hold with that loading. With both pins driven through 100 ohm and without the 2 pF, the part trimmed by the tester's search fails the offset-after-trim row at tt and the decision-time row at ss_cold. The model rows (model_agreement's model side, model_ber, trim_monotonic and trim_step) come from the real-number model, whose parameters the same run measured in block runs on the slice with the extracted core at the row's corner and seed; model_agreement's transistor side is the slice itself. The logic rows come from the counter's RTL in Icarus, the flow rows from the counter's routed layout (OpenROAD, sky130hd), and the cosim rows from the RTL co-simulated with the slice. Both configurations ended SIGNOFF OPEN: every row that is missed or not built stands in signoff/pending with its reason. Only a last line of SIGNOFF PASS is signed off. The run took 1756 s of wall time and 12322 s of user CPU (59 s of system CPU) on eight cores, about 103 minutes on two at this machine's speed, where one search step took a median of 24.7 s of CPU (the run on 8752f0a took 9146 s of user CPU at 17 to 21 s a step).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -178,6 +178,14 @@ residual is up to half the local
 trim step plus the difference between the test-mode and the normal-mode trip,
 which has a standard deviation of 0.04 mV over seeds at tt (test_path,
 extracted core, failure note testmux-mode-difference-seeds.md).
+
+The test and replica switches have their wells on VREP, so the code that the
+test-mode trips choose depends on how VREP and VRST are loaded. The trim, and
+with it the offset and decision-time rows, hold with the loading of the pin
+table: VREP driven through 100 ohm with 2 pF at the pin and VRST through 200
+ohm with 2 pF, as in the tester fixture. With both pins driven through 100 ohm
+and without the 2 pF, the part trimmed by the tester's search fails the
+offset-after-trim row at tt and the decision-time row at ss_cold.
 
 ![Frames 5 to 8 at tt](frames_tt.png)
 
