@@ -181,10 +181,9 @@ extracted core, failure note testmux-mode-difference-seeds.md).
 
 The test and replica switches have their wells on VREP, so the code that the
 test-mode trips choose depends on how VREP and VRST are loaded. The trim, and
-with it the offset and decision-time rows, hold with the loading of the pin
-table: VREP driven through 100 ohm with 2 pF at the pin and VRST through 200
-ohm with 2 pF, as in the tester fixture. With both pins driven through 100 ohm
-and without the 2 pF, the part trimmed by the tester's search fails the
+with it the offset and decision-time rows, hold with the loading that the pin
+table gives, which is the tester fixture's. With both pins driven through 100
+ohm and without the 2 pF, the part trimmed by the tester's search fails the
 offset-after-trim row at tt and the decision-time row at ss_cold.
 
 ![Frames 5 to 8 at tt](frames_tt.png)
